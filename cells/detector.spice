@@ -1,7 +1,7 @@
 * acardet_det: the biased square-law rectifier and its RC filter.
 * DET - tap node; IB - bias current from the mirror (1 uA); OUT - filter output (FDET or FREP); VSS.
 * RF lowers the diode's DC level by n Vt ln I0(Vpk/(n Vt)) ~ Vpk^2/(4 n Vt); the filter passes that
-* shift to OUT. Sizing (hand figures, checked in the detector's scratch runs, see docs/design.md):
+* shift to OUT. Sizing (hand figures, checked in the detector's scratch runs, see doc/design.md):
 *   diode W/L = 6/0.25 = 24 in two units of 3/0.25 (common-centroid pairs with the replica in layout);
 *   Ispec ~ 0.41 uA/sq x 24 = 9.8 uA, so IC ~ 0.1 at 1 uA (0.08 at ff_hot, 0.12 at ss_cold);
 *   n = Id/(gm Vt) = 1.6 at tt; rd = n Vt / I = 41 kOhm at tt, 46 kOhm at ff_hot;

@@ -89,5 +89,5 @@ signoff/pending.
 
 cells/ (one SPICE block a file), benches/ (ngspice decks; measure.py, the measurement code), rtl/
 (sequencer), tests/ (unit tests, the sequencer's bench, planted faults), signoff/ (configuration, limits
-copy, pending), docs/ (design.md, failures.md, review.md). The real-number model (model/) and the drawn core
+copy, pending), doc/ (design.md, failures.md, review.md). The real-number model (model/) and the drawn core
 (layout/) are not built yet: see signoff/pending.

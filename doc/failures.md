@@ -66,7 +66,7 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - A 0.5/8 um cascode-bias diode pushed its current source out of saturation at ss_cold (0.69 uA). Fix:
   1.2/8 um (0.94 uA).
 - Output swing up to VDD - 0.4 V into 10 kOhm needs 122 to 158 uA in a class-A stage: not met within the
-  80 uA budget; the target is restated in docs/design.md.
+  80 uA budget; the target is restated in doc/design.md.
 
 ## Current bench: trapezoidal ringing in power-down
 - Failed: in the first whole CI run (2026-12-23) the current bench at tt stopped on "supply current
