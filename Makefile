@@ -6,16 +6,21 @@
 #   make rtl       compile the sequencer for d_cosim (Icarus): build/rtl/acardet_seq.vvp
 #   make test-rtl  the sequencer's self-checking Icarus bench
 #   make unit      the tests of the project's measurement code (benches/measure.py)
+#   make crossings each block's shortest bench at the crossings of the operating range (not in CI)
+#   make layout    draw the core with Magic: build/layout/acardet_core.gds
+#   make layout-png  the picture of the drawn core, doc/acardet_core_layout.png
 #   make clean     remove build/
 
 IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= python3
+PYTHON_EXE ?= python3
+MAGIC    ?= magic
 SIGNOFF  ?= signoff
 BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl demo test unit test-rtl signoff clean
+.PHONY: all rtl demo test unit test-rtl signoff crossings layout layout-png clean
 
 all: rtl
 
@@ -40,12 +45,33 @@ demo: rtl
 	$(SIGNOFF) sim signoff/acardet.toml chain --corner tt --out $(BUILD)/demo
 
 # Every configuration, whole; a FAIL or ERROR stops the run. Then the list of open items.
-signoff: rtl
+signoff: rtl layout
 	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
 	@echo "--- signoff/pending: what is not met or not built yet"
 	@cat signoff/pending
 
 test: unit test-rtl signoff
+
+# The corners of signoff/crossings/corners.toml; the figures land in build/crossings/*/spec/table.md.
+CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_low_rc,ff_hot_high_rc,tt_low_rc,tt_high_rc
+
+crossings: rtl layout
+	$(SIGNOFF) sim signoff/crossings/acardet_core_crossings.toml core --corner $(CROSSINGS) --out $(BUILD)/crossings/core
+	$(SIGNOFF) sim signoff/crossings/acardet_crossings.toml stability headroom current insertion \
+		--corner $(CROSSINGS) --out $(BUILD)/crossings/macro
+
+# Magic writes every cell of the script into its working folder, which starts empty so that no old
+# cell is drawn over.
+layout: $(BUILD)/layout/acardet_core.gds
+
+$(BUILD)/layout/acardet_core.gds: layout/acardet_core.tcl
+	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/acardet_core.tcl > magic.log 2>&1
+	test -s $@
+
+layout-png: $(BUILD)/layout/acardet_core.gds
+	$(PYTHON_EXE) layout/plot_core.py $< doc/acardet_core_layout.png
 
 $(BUILD)/rtl:
 	mkdir -p $@
