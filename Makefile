@@ -26,7 +26,7 @@ all: rtl
 
 rtl: $(BUILD)/rtl/acardet_seq.vvp
 
-# The module's defaults (SETTLE 600, PHASE 320 cycles: 12 us and 6.4 us at the fastest tester clock,
+# The module's defaults (SETTLE 600, PHASE 180 cycles: 12 us and 3.6 us at the fastest tester clock,
 # 50 MHz) are the ones built for the benches.
 $(BUILD)/rtl/acardet_seq.vvp: rtl/acardet_seq.sv | $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/acardet_seq.sv

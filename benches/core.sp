@@ -9,7 +9,7 @@ ACARDET core: differential filter output over Vrms^2 at 30 mVrms, 2.4 GHz
 .csparam vrms_mv={vrms_mv}
 .csparam t_state={t_state}
 .csparam t_stop={2*t_state}
-.csparam t_step={0.1/(frf_ghz*1e9)}
+.csparam t_step={0.05/(frf_ghz*1e9)}
 
 * rf line, on and then at zero amplitude with the same step
 Vlvl lvl 0 PWL(0 {vrms_mv} {t_state} {vrms_mv} {t_state + 1n} 0)
@@ -37,7 +37,8 @@ XMB2 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4
 
 Xdut vdd 0 rf ibias pd_n fdet frep ib_amp acardet_core
 
-.options reltol=1e-4 vntol=1e-9 abstol=1e-14
+* largest step 1/20 of the RF period, so that a tenth of these tolerances keeps the same fixed step
+.options reltol=1e-5 vntol=1e-10 abstol=1e-15
 .control
 save fdet frep lvl
 tran $&t_step $&t_stop 0 $&t_step

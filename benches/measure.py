@@ -15,8 +15,8 @@ import os
 import sys
 
 NOMINAL_GAIN = 10.0  # the difference amplifier's nominal closed-loop gain, R2/R1
-WINDOW_S = 1.0e-6  # chain: readings average the last 1 us of each 6.4 us phase
-SHORT_WINDOW_S = 0.5e-6  # flatness, squarelaw: the last 0.5 us of each 2.5 us phase
+WINDOW_S = 1.0e-6  # chain: readings average the last 1 us of each 3.6 us phase
+SHORT_WINDOW_S = 0.5e-6  # flatness, squarelaw: the last 0.5 us of each 2 us phase
 WAKE_BAND = 0.02  # wake-up: within 2% of the output change that 30 mVrms causes
 
 

@@ -1,7 +1,7 @@
 * seq_harness: the sequencer acardet_seq (rtl/acardet_seq.sv) inside an ngspice deck.
 *
 * The RTL runs under Icarus as an XSPICE d_cosim (ngspice 45, simulation "ivlng") on the file
-* that `make rtl` builds: build/rtl/acardet_seq.vvp (defaults SETTLE 600, PHASE 320 cycles).
+* that `make rtl` builds: build/rtl/acardet_seq.vvp (defaults SETTLE 600, PHASE 180 cycles).
 *
 *   .include benches/seq_harness.inc
 *   Xseq VDD VSS CLK RSTN EN PD_N READY CHOP seq_harness

@@ -1,19 +1,20 @@
 ACARDET square law: readings at 0, 3, 5, 10, 20 and 30 mVrms, 2.4 GHz
-* One wake, CHOP from the bench in 2.5 us phases; zero reading first (4 to 9 us), then the levels in rising
-* order (each step small against the last, so the 0.3 us filters settle within the phase), one phase pair each,
-* stepped 2 ns after falling CHOP edges, with the same largest step (16.6 ps, 1/25 of the RF period) in every state.
-* measure.py: readings as the tester takes them; the fit reading = k Vrms^2 is least squares in dB;
-* sq_err_db over 5 to 30 mVrms, sq_err_3mv_db over 3 to 30; a non-positive reading fails the bench.
 .include benches/macro.inc
 .include benches/bench_env.inc
 .include benches/short_phase.inc
-Vlvl lvl 0 PWL(0 0 {9u + 2n} 0 {9u + 3n} 3 {14u + 2n} 3 {14u + 3n} 5 {19u + 2n} 5 {19u + 3n} 10 {24u + 2n} 10 {24u + 3n} 20 {29u + 2n} 20 {29u + 3n} 30)
+
+* rf level, one phase pair each, rising so that each step is small against the last
+Vlvl lvl 0 PWL(0 0 8.002u 0 8.003u 3 12.002u 3 12.003u 5 16.002u 5 16.003u 10 20.002u 10 20.003u 20
++ 24.002u 20 24.003u 30)
 Vfghz fghz 0 2.4
 Brf emf 0 V = 2*sqrt(2)*1e-3*v(lvl)*sin(2*pi*1e9*v(fghz)*time)
-.options reltol=1e-3 vntol=1e-6 abstol=1e-12
+
+* reltol 1e-5 because the 3 mVrms reading moves 0.5% from 1e-4; largest step 1/10 of the RF period.
+* A tighter reltol at this step hands the step to the truncation-error control, which reads 0.5% low.
+.options reltol=1e-5 vntol=1e-10 abstol=1e-15
 .control
 save out chop lvl fghz vdd
-tran 2n 34.05u 0 16.6p
+tran 2n 28.05u 0 41.7p
 linearize
 set wr_singlescale
 set wr_vecnames

@@ -14,11 +14,11 @@
 //   phases     chop = 0 for the first PHASE cycles after ready rises, then it toggles every
 //              PHASE cycles (period 2 PHASE cycles) for as long as en stays high.
 //
-// Defaults: SETTLE = 600 and PHASE = 320 cycles are sized for the fastest tester clock that
+// Defaults: SETTLE = 600 and PHASE = 180 cycles are sized for the fastest tester clock that
 // the flow is timed at, 50 MHz (20 ns): 12 us of settle (above the 10 us wake-up limit) and
-// 6.4 us phases (amplifier settling after a chopper edge plus the reading). At the nominal
-// 10 MHz tester clock the same counts give 60 us and 32 us: longer, and still correct, as
-// every clock up to 50 MHz is.
+// 3.6 us phases (amplifier and filter settling after a chopper edge plus the reading). At the
+// nominal 10 MHz tester clock the same counts give 60 us and 18 us: longer, and still correct,
+// as every clock up to 50 MHz is.
 //
 // Synthesisable: no initial blocks, no delays; every flip-flop has the same asynchronous
 // clear, and ready and chop come straight from flip-flops (no glitches).
@@ -27,7 +27,7 @@
 
 module acardet_seq #(
     parameter int SETTLE = 600,  // settle count, clock cycles (>= 1)
-    parameter int PHASE  = 320   // chopper phase length, clock cycles (>= 1)
+    parameter int PHASE  = 180   // chopper phase length, clock cycles (>= 1)
 ) (
     input  logic clk,    // tester clock, up to 50 MHz
     input  logic rst_n,  // asynchronous reset, active low

@@ -1,7 +1,7 @@
 // Self-checking Icarus bench of the sequencer acardet_seq alone.
 //
 // Three copies share one stimulus: A (SETTLE 7, PHASE 3), B (SETTLE 3, PHASE 9, so that the
-// phase count sets the counter width) and D (the defaults, 600 and 320). Unequal counts in
+// phase count sets the counter width) and D (the defaults, 600 and 180). Unequal counts in
 // both orders catch swapped parameters. The clock is 50 MHz (20 ns), the fastest the flow
 // allows. Outputs are sampled 1 ns after each rising edge, and stimulus moves 5 ns after
 // a rising edge, so no sample races an edge.
@@ -19,7 +19,7 @@ module tb_acardet_seq;
     localparam int TCLK = 20;  // ns, 50 MHz
     localparam int SET_A = 7,  PH_A = 3;
     localparam int SET_B = 3,  PH_B = 9;
-    localparam int SET_D = 600, PH_D = 320;  // the module's defaults
+    localparam int SET_D = 600, PH_D = 180;  // the module's defaults
 
     function automatic int set_of(input int k);
         return (k == 0) ? SET_A : (k == 1) ? SET_B : SET_D;
