@@ -1,26 +1,144 @@
-# Design-review table
+ACARDET design-review table
+===========================
 
-Each finding of the design review of the plan (R1 to R12), and of its second review (S1 to S3), with the
-bench, row, test or recorded run that answers it in this design, or the step where it will be answered.
-"Schematic" runs are `signoff sim` or `signoff run` on signoff/acardet.toml; nothing is extracted yet.
+The findings of the three reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
+plan (S1 to S3) and the review of the first cut (V1 to V3). Each row gives the failing case, its severity,
+the fix or the reason for none, and the bench, row, test or recorded run that covers it. Rows are named as
+in signoff/acardet.toml and signoff/acardet_core.toml, figures as in doc/design.md, where each names its run.
 
-| id | finding, in short | answered by | state |
-|---|---|---|---|
-| R1 | the reading had the wrong sign | CHOP = 0 routes FREP to INA (cells/chopper.spice, cells/acardet.spice); row function_tt and gain (chain.gain_v2 > 0: 7.27 V^-1 at tt, 6.08 at ff_hot, schematic, CI run of 2026-12-23); measure.py fails the squarelaw bench on a non-positive reading (tests/test_measure.py: SquareLaw.test_non_positive_reading_fails; Chain.test_swapped_phases_give_a_negative_reading) | answered at tt; the model's gain test with a sign slip comes with the model (signoff/pending: model) |
-| R2 | R2's body capacitance puts a pole inside the loop | a MIM across each R2 (cells/amp.spice); benches/stability.sp drives the real network (kit resistors with their capacitance, MIMs, chopper switch and filters as sources) into 10 pF and 10 kOhm; row stability | stability.pm_deg 67.7 to 73.5 deg over the corners (CI run of 2026-12-23, schematic); 67.3 deg at tt with res high and cap low (scratch deck, doc/design.md) |
-| R3 | coupling divider too small | Ccp 200 fF (cells/tap.spice), Cdet about 12 fF; alpha 0.95 at tt (scratch); doc/design.md | gain at ff_hot: row gain in CI; insertion rows il_active, il_powerdown (at most 0.012 and 0.007 dB over the corners, schematic) |
-| R4 | moderate inversion lowers the gain | diode W/L = 24, IC 0.10 at tt, 0.09 at ff_hot (doc/design.md, cells/detector.spice) | gain at every corner (row gain) |
-| R5 | loading is not averaged by the chopper | R1 = 500 kOhm >= 4 (rd + Rf); loading 0.83 at tt, 0.81 at ff_hot by hand (doc/design.md); the hand gain at tt (7.5 V^-1) agrees with the chain (7.27 V^-1) within 3%; ff_hot by hand 6.3, chain 6.08 | row gain at ff_hot in CI |
-| R6 | powered-down current could not fail | the mirror's input branch stays on IBIAS (cells/mirror.spice); benches/bench_env.inc: a kit NMOS sink that cannot pull below VSS, a 0 V ammeter at the pin; measure.py: idd = I(VDD) - I(pin), fails below -1 nA or with V(IBIAS) outside the rails (tests: Current.*); planted fault tests/faults/mirror_park_rail.patch | row idd_powerdown; the fault's catch in CI |
-| R7 | the sequencer's en was only sampled by the clock | rtl/acardet_seq.sv: asynchronous clear on !(rst_n & en), a two-flop synchroniser; tests/rtl/tb_acardet_seq.sv: clock stopped with en low, a half-clock en pulse, reset test on unknown outputs (make test-rtl: 12 passed) | answered; the rtl bench around the model comes with the model (signoff/pending: rtl_bench) |
-| R8 | small levels sit at solver tolerance | the zero reading keeps the RF source at zero amplitude with the same largest step (chain, flatness, squarelaw decks); tolerances set per bench | the run at a tenth of each tolerance is not recorded yet (signoff/pending: tolerance_run) |
-| R9 | CI time of the square-law sweep | flatness and squarelaw drive CHOP from the bench with 2.5 us phases, one wake | the CI time is still over the aim (signoff/pending: ci_time) |
-| R10 | the noise stretch cannot be met with this gain | noise.vn_uv printed as a stretch row: 149 to 158 uV over the corners (.noise estimate, schematic, CI run of 2026-12-23) | stretch, printed unmet; the limit is not moved |
-| R11 | the model row compared absolute OUT | model_err_pct will compare the tester's readings | the model is not built yet (signoff/pending: model) |
-| R12 | wake-up sub-budgets; the chopper loaded FREP in power-down | Cf 3 pF, tau 0.31 us; the chopper opens in power-down (cells/chopper.spice); chain.t_wake_us 2.35 to 3.48 us over the corners (schematic) | row wakeup at every corner in CI |
-| S1 | settle and phase counts frozen for 10 MHz are too short at 50 MHz | SETTLE = 600, PHASE = 320 cycles, sized for 50 MHz (rtl/acardet_seq.sv); the chain bench clocks at 50 MHz; the project's rows settle_margin and phase_settled (signoff/acardet.toml) | fixed: 8.6 to 9.7 us of margin over the corners (schematic) |
-| S2 | the model's compression leaves out amplifier clipping | the rule is in the model's pending row: clamp OUT in each phase to limits simulated on the loaded op-amp at that corner, check one transistor run at 100 mVrms, state the highest unclipped level | not built yet (signoff/pending: model, clip_100mv) |
-| S3 | the wake-up figure had no settling band | t_wake_us: from en until OUT last enters +-2% of the RF's change of the settled phase-0 output around its settled RF-on value (benches/measure.py, doc/design.md; tests: Chain.test_known_answer, Wake.*) | fixed |
+Severity: high, a binding row would fail or a figure would be wrong without a check failing; medium, a
+margin, a budget or the run time; low, a stretch row or an estimate.
 
-The second review's cases held for the plan as written: S1, the counts; S2, the model's compression range;
-S3, the wake-up band. S2 is answered only when the model is built.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - RF lowers the detector's level, and the chopper sent FDET to the non-inverting side in phase 0: the
+       reading was negative and the square-law fit took the log of a negative number.
+     - high
+     - CHOP = 0 routes FREP to INA and FDET to INB (cells/chopper.spice), so the reading is positive.
+     - rows function_tt and gain (chain.gain_v2 > 0); benches/measure.py fails the squarelaw bench on a
+       non-positive reading (tests/test_measure.py, SquareLaw.test_non_positive_reading_fails,
+       Chain.test_swapped_phases_give_a_negative_reading). The model's sign test comes with the model.
+   * - R2
+     - The body capacitance of the megohm feedback resistors put a pole inside the loop's crossover, so
+       the phase margin fell under 45 deg.
+     - high
+     - Seven of the ten R2 units sit in an n-well tied to the driven end, and a 20 fF MIM spans each R2
+       (cells/amp.spice).
+     - row stability (benches/stability.sp, the cell's own feedback network with the Tian probe at the
+       op-amp's output) at every corner; `make crossings` at passives high and low.
+   * - R3
+     - With a 50 fF tap the coupling divider left about 3.5 V^-1 at ff_hot.
+     - high
+     - Ccp = 200 fF (cells/tap.spice); the detector node stays near 12 fF.
+     - rows gain and core_gain at ff_hot; rows il_active and il_powerdown.
+   * - R4
+     - A diode in moderate inversion rectifies about 0.6/(n Vt): about 4 V^-1 at ff_hot.
+     - high
+     - Diode W/L = 24 (two 3/0.25 um units), inversion coefficient about 0.1 at every corner.
+     - rows gain and core_gain at every corner.
+   * - R5
+     - The loading of the filters by the amplifier's input resistors was counted as averaged by the
+       chopper; it is not.
+     - medium
+     - R1 = 500 kOhm, about 5 (rd + Rf); loading 0.81 to 0.83, the same on both inputs.
+     - row gain at ff_hot; the core bench loads each filter with its chopper switch and input resistor.
+   * - R6
+     - The powered-down current could not fail: the bench's ideal sink drove the bias pin away and hid the
+       leakage.
+     - high
+     - The mirror's input branch stays on IBIAS; the bench's kit NMOS sink cannot pull below VSS and has a
+       0 V ammeter at the pin; the measurement fails below -1 nA or with the pin outside the rails.
+     - row idd_powerdown; tests Current.*; the planted fault tests/faults/opamp_park_rail.patch.
+   * - R7
+     - The sequencer sampled en only on the clock: with the clock stopped the count survived power-down,
+       and a short en glitch left ready high over a dropped bias.
+     - high
+     - rst_n or en low clears everything asynchronously; en passes two flip-flops before the count.
+     - tests/rtl/tb_acardet_seq.sv (make test-rtl): stopped clock, half-clock en pulse, reset test.
+   * - R8
+     - Small levels sit at solver tolerance, and zero readings taken with other steps than the RF ones
+       do not cancel the solver's error.
+     - medium
+     - The zero reading keeps the RF source at zero amplitude with the same step; tolerances chosen by a
+       convergence run (V3).
+     - the convergence runs in doc/design.md (section Solver settings and run time).
+   * - R9
+     - The square-law sweep with the sequencer's phases and a wake per level cost 2 to 4 core-hours.
+     - medium
+     - flatness and squarelaw drive CHOP from the bench with short phases and wake once.
+     - the CI CPU total printed by .ci/run (V2).
+   * - R10
+     - The noise stretch (50 uV) cannot be met with this gain: kT/C of the filters and the amplifier's
+       resistors give about 120 uV.
+     - low
+     - None: meeting it needs Cf 8 pF and R1 under 46 kOhm, which breaks the gain row. The limit is not
+       moved.
+     - stretch row noise, printed unmet (signoff/pending: noise_stretch).
+   * - R11
+     - The model row compared the absolute OUT, so a model with a 25% gain error passed within 5%.
+     - high
+     - model_err_pct compares the tester's readings at 30 mVrms.
+     - not built yet (signoff/pending: model).
+   * - R12
+     - The wake-up sub-budgets did not fit, and in power-down the amplifier pulled FREP down through the
+       closed chopper.
+     - medium
+     - Cf 3 pF with Rf 60 kOhm (tau about 0.31 us); the chopper opens in power-down.
+     - row wakeup at every corner.
+   * - S1
+     - SETTLE and PHASE sized for a 10 MHz clock are too short at the 50 MHz that the tester may use:
+       ready would rise before OUT has settled.
+     - high
+     - Counts sized for 50 MHz; the chain bench clocks the sequencer at 50 MHz.
+     - the project's rows settle_margin and phase_settled at every corner.
+   * - S2
+     - The model's compression leaves out the amplifier's clipping, which dominates at high levels.
+     - medium
+     - The model's OUT is to be clamped in each phase to the swing simulated at that corner; the highest
+       unclipped level goes in the datasheet.
+     - not built yet (signoff/pending: model, clip_100mv).
+   * - S3
+     - The wake-up figure had no settling band, and the usual reading (2% of OUT's whole step) is some
+       20 times too loose.
+     - medium
+     - t_wake_us ends when OUT last enters 2% of the RF's change of the phase-0 output around its settled
+       value.
+     - row wakeup; tests Chain.test_known_answer, Wake.*.
+   * - V1
+     - Output headroom over mismatch: the class-A stage's ceiling copied one small PMOS master and spread by
+       about 53 mV (1 sigma) at ss_cold, while VREF (0.48 V) sat 0.22 V under it, so the highest reading
+       state cleared the ceiling by only 2.4 sigma.
+     - high
+     - VREF 0.36 V, the middle of the swing at ss_cold; the master is two 1/2 um PMOS units at 2 uA and
+       every PMOS bias unit is 1/2 um, so the ceiling's sigma at ss_cold fell from 67 to 32 mV
+       (cells/opamp.spice, benches/bench_env.inc).
+     - the project's row output_headroom (bench headroom, 30 fixed-seed samples at tt, ss_cold and
+       ff_hot, mean less 3 sigma at least 120 mV); the runs before and after in doc/design.md; the
+       crossings. The datasheet's clip level comes with the model (signoff/pending: clip_100mv).
+   * - V2
+     - CI took 41 minutes and 227 core-minutes on 8 cores; with the model bench and the extracted core it
+       would not finish on a 2-core machine within 120 minutes.
+     - high
+     - Converged tolerances with the largest step that holds (V3), PHASE 180 cycles, 2 us phases in the
+       flatness and square-law benches; .ci/run prints its CPU total.
+     - the CPU total that .ci/run prints; the CPU of each bench before and after in doc/design.md
+       (Solver settings and run time).
+   * - V3
+     - With reltol 1e-3, vntol 1e-6 and abstol 1e-12 the rectified shift was 6 to 11% low at 30 mVrms and
+       2 dB low at 5 mVrms, in every gain and square-law figure.
+     - high
+     - Tolerances and the largest step chosen for each RF bench by convergence runs: chain 1e-4, 1e-9,
+       1e-14 at 1/10 of the RF period; flatness and squarelaw 1e-5, 1e-10, 1e-15 at 1/10; core the
+       same at 1/20.
+     - the convergence runs in doc/design.md (Solver settings and run time): half the step and a tenth
+       of the tolerances at the fixed step move no gain by 0.25% and no square-law error by 0.01 dB; the
+       literal tenth-tolerance runs of squarelaw and flatness read 0.52% and 0.81% low under ngspice's
+       step control, which is recorded there.

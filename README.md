@@ -19,7 +19,7 @@ RF (which cancels detector-replica mismatch). The macro is powered down between 
                    └────────── chopper (4 NMOS, break-before-make) ◀── CHOP
                                   │ INA INB
              gain-of-10 difference amplifier (R1 500k, R2 5M, MIM across R2) ──▶ OUT (10 pF || 10 kOhm)
-                                  ▲ VREF (bench, 0.48 V)
+                                  ▲ VREF (bench, 0.36 V)
  IBIAS (bench sinks 1 uA) ─▶ PMOS LVT cascode mirror, power-down ─▶ detector, replica, op-amp bias
  CLK, RST_N, EN (tester) ─▶ rtl/acardet_seq.sv ─▶ PD_N, CHOP, READY
 ```
@@ -73,7 +73,7 @@ On a fresh machine these two commands do all the set-up that each needs:
 
 `make demo` builds the sequencer (`make rtl`) and runs `signoff sim signoff/acardet.toml chain --corner tt`:
 it prints gain_v2 (the tester's reading over 10 Vrms^2), reading_mv, t_wake_us and the project's
-sequencer rows; it takes about 17 minutes on one core. `make test` runs the measurement code's unit tests,
+sequencer rows; it takes about 6 minutes on one core. `make test` runs the measurement code's unit tests,
 the sequencer's Icarus bench, `signoff run` whole on every configuration in signoff/, and prints
 signoff/pending.
 
@@ -81,7 +81,7 @@ signoff/pending.
 
 1. Power-down: EN low (or RST_N low). PD_N, READY and CHOP are 0 at once, with or without a clock.
 2. Raise EN; clock at up to 50 MHz. The sequencer counts 600 cycles (12 us at 50 MHz, longer at a slower
-   clock), then raises READY; CHOP is 0 for 320 cycles (6.4 us at 50 MHz), then toggles every 320 cycles.
+   clock), then raises READY; CHOP is 0 for 180 cycles (3.6 us at 50 MHz), then toggles every 180 cycles.
 3. With RF off, read OUT late in each phase: V0a (CHOP = 0), V0b (CHOP = 1). With RF on, the same: V1a, V1b.
 4. Reading = (V1a - V1b)/2 - (V0a - V0b)/2, positive for RF; conversion gain = reading / (10 Vrms^2).
 

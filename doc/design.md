@@ -3,9 +3,11 @@
 What each block is, why it has its sizes, and where the design departs from the plan of record
 (the architecture: blocks, ports and budgets). Every figure below says which run made it. "Scratch"
 runs are short ngspice decks outside the repository (one block at one corner, kit models from
-`libs.tech/combined`, nominal passives unless named); "schematic" figures come from the benches under
-`signoff sim` or `signoff run` on `signoff/acardet.toml` (kind models, schematic netlists with junction
-areas and estimated wire loads). Nothing here is extracted yet: the core is not drawn.
+`libs.tech/combined`, nominal passives unless named). Bench figures come from `signoff sim` or
+`signoff run` on `signoff/acardet.toml` (kind models) and `signoff/acardet_core.toml` (kind analog).
+Since 2026-12-24 the macro's benches simulate the drawn core extracted (capacitance only) with the
+chopper and amplifier as schematics, with junction areas and estimated wire loads; figures of that
+configuration are called extracted, and those made before the core was drawn schematic.
 
 ## Signal path
 
@@ -71,14 +73,50 @@ Vsg = 1.3 V at 1 uA at ss_cold (scratch op, 2026-12-23), which left the bench's 
 outputs no compliance at 1.62 V. The LVT devices have twice the Vth mismatch constant, so the main
 devices grew to 5/10 um (sigma of IB_DET/IB_REP about 0.9%, inside the 1% budget).
 
+Each main device runs at a source-drain voltage of about I Rc plus the difference of the two gate
+voltages, just saturated, so the outputs stay compliant up to about V(IBIAS) + |Vtp|, over 1.1 V at
+ss_cold. The main devices are 5/10 um (50 um^2, strong inversion, gm/Id about 6 V^-1): sigma(Vth) is
+10.9 mV um / sqrt(50) = 1.5 mV, so IB_DET and IB_REP match within 0.9% (1 sigma). A 1% bias error moves
+DET by n Vt x 1% = 0.4 mV, which the zero reading removes. The 4/1 um cascodes give the detector's 1 uA
+its output resistance. In power-down the pass switch MSW opens the cascode-gate line CO from the pin and
+MPK parks it at VDD, so every output branch is cut while the input branch keeps the pin's DC path and the
+bench's own current, which the supply-current figure subtracts.
+
+## Chopper (cells/chopper.spice)
+
+Four NMOS switches swap the filter outputs at the amplifier's inputs. With CHOP = 0 (gate G0 high) FREP
+goes to INA and FDET to INB; with CHOP = 1 (G1 high) they are swapped. PD_N low opens all four whatever
+CHOP is, and every gate input stays driven, so no node floats and the driver draws leakage only.
+
+The switches are NMOS alone. FDET and FREP sit at 0.40 to 0.55 V with up to 80 mV of signal, so an NMOS
+gate at VDD has at least 1.07 V of Vgs at ss_cold against a threshold of 0.6 to 0.75 V with body effect.
+A 1/0.15 um switch then has at most 2.5 kOhm (1.3 kOhm at tt), under 0.5% of the 100 kOhm source and
+500 kOhm input resistor, and alike on both inputs. A PMOS would see at most 0.55 V of |Vgs|, under its
+threshold at every corner, and would add charge, junctions and a complementary clock for no conduction.
+The gate charge of a switch (about 1 fC) lands on the 3 pF filter nodes as a peak of 0.2 to 0.7 mV that
+decays with the filter's time constant, long before the reading late in the phase, and each filter node
+and input sees one turn-off and one turn-on at every edge.
+
+The driver is two cross-coupled 3-input NOR gates. Each NOR takes its phase (CHOPD for phase 0, CHOPB for
+phase 1), PD and the other phase's switch gate, so a phase turns on only once the other phase's gates are
+down. The NOR's NMOS turn a phase off quickly and its three series PMOS charge the gate of a 4 um long
+inverter slowly, so the dead time is the delay of the phase turning on: 4.7 ns at tt, 6.8 ns at ss_cold
+and 3.7 ns at ff_hot (both switch gates under VDD/2, schematic, 2026-12-23), and 3.5 to 7.0 ns over the
+process corners at 1.62 and 1.98 V, 0 and 85 C (scratch). The cross-coupling is not a latch: CHOP or its
+inverse always forces one NOR low. Every PMOS of the driver has L = 0.25 um: at 0.15 um an off pfet_01v8
+leaks about 57 nA per um at ff_hot (5 pA at 0.25 um), and three such devices are off in power-down.
+Powered down, the chopper draws about 0.1 nA at ff_hot.
+
 ## Sequencer counts: departure from the plan
 
 The plan gave PHASE a default of 6.4 us at 10 MHz while allowing any tester clock up to 50 MHz. Counts
 are fixed when the sequencer is synthesised, so they are sized for the fastest clock: SETTLE = 600 cycles
-(12 us at 50 MHz, 60 us at 10 MHz) and PHASE = 320 cycles (6.4 us at 50 MHz, 32 us at 10 MHz). A slower
+(12 us at 50 MHz, 60 us at 10 MHz) and PHASE = 180 cycles (3.6 us at 50 MHz, 18 us at 10 MHz). A slower
 clock only makes the waits longer. The chain bench clocks the sequencer at 50 MHz, the worst case, and the
 project's own rows settle_margin (ready rises after OUT has settled) and phase_settled (OUT has settled
-before each reading window) hold that case.
+before each reading window) hold that case. PHASE is the least count, in steps of 10 cycles, at which
+phase_settled holds at every corner with half its limit to spare (see the phase count under "Solver settings
+and run time").
 
 ## Wake-up figure
 
@@ -87,47 +125,397 @@ phase-0 output (phase-0 OUT with RF less phase-0 OUT without RF), around its set
 is 2% of the signal (about 1.3 mV), not of OUT's whole step from power-down (about 0.55 V), which would be
 some 20 times looser.
 
-## Run time: departure from the plan
+## Solver settings and run time
 
-The plan budgets 5 minutes a bench at one corner on one core. A 2.4 GHz transient with steps of 1/25 of the
-RF period costs about 0.4 ms a step for this macro (about 75 BSIM4 devices, two Newton iterations a step;
-ngspice's own accounting: 11 of 16 s in device loading for 0.5 us), about 32 s per simulated
-microsecond. The chain needs 38.7 us (the 12 us settle and four 6.4 us phases of the 50 MHz sequencer),
-about 17 minutes a corner; flatness (29 us at 13.3 ps) and squarelaw (34 us) take 15 to 20 minutes. The
-CI run therefore takes well over the 20 to 30 minutes aimed at (41 minutes on 8 cores in the clean-clone
-run of 2026-12-23); it is listed in signoff/pending.
+The detector's rectified shift is a DC effect of second order in the RF, far smaller than the node voltages,
+so Newton's tolerances and the integration step decide how much of it a transient shows (design review V3).
+Each RF bench's tolerances and largest step were chosen by convergence runs at tt (`signoff sim` on a copy
+of signoff/acardet.toml whose bench deck is the variant, 2026-12-24): a run at a tenth of each tolerance and
+a run at half the step must move the gain by under 0.5% and the square-law error by under 0.05 dB, the 3
+mVrms reading included. The runs of one comparison used one frozen copy of the cells. Three netlists appear
+below: the first cut (commit 7617f05, schematic), the first cut with the drawn core extracted (capacitance
+only), and the current macro (commit 4620d4c, VREF 0.36 V, drawn core extracted), which is what the benches
+now simulate.
 
-## Op-amp (cells/opamp.spice) and difference amplifier (cells/amp.spice): R2
+| bench | reltol | vntol | abstol | largest step |
+|---|---|---|---|---|
+| chain | 1e-4 | 1e-9 | 1e-14 | 41.7 ps, 1/10 of the period at 2.4 GHz |
+| flatness | 1e-5 | 1e-10 | 1e-15 | 33.3 ps, 1/10 of the period at 3.0 GHz |
+| squarelaw | 1e-5 | 1e-10 | 1e-15 | 41.7 ps |
+| core | 1e-5 | 1e-10 | 1e-15 | 20.8 ps, 1/20 of the period |
 
-Figures from `signoff sim signoff/acardet.toml stability` at each corner and from scratch decks of the
-amplifier (schematic, 2026-12-23).
+Two effects set these choices. At reltol 1e-4 the 3 mVrms reading (0.76 mV at OUT) still moved by 0.5% when
+the tolerances were divided by ten, while at 1e-5 it did not move in six digits, so the square-law bench
+runs at 1e-5, and the flatness bench, built the same way, with it. The 30 mVrms readings were equal at 1e-4
+and 1e-5. The second effect is ngspice's truncation-error control. While the step stays at its largest
+throughout, steps from 1/10 to 1/40 of the RF period agree within 0.04%. Where the tolerances are tight
+enough that the error control shortens the step (a fifth to a third of all time points rejected), the 30
+mVrms reading comes out 0.3 to 1.1% low and the run costs up to three times more. This happened at reltol
+1e-5 with a step of 1/10 in the chain, at 1e-5 with 1/5 and at 1e-6 with 1/10 in the square-law bench, and
+at 1e-6 with 1/10 in the flatness and core benches. Each bench therefore keeps its step at its largest at
+the chosen tolerances (rejected points under 0.1%). Where the literal tenth-tolerance run falls under the
+error control, the same run was repeated with trtol raised from 7 to 70, which keeps the base run's step
+control and changes Newton's tolerances alone. The chain stays at 1e-4 because at 1e-5 it needs half the
+step to stay out of the error control, which costs twice as much, and its one reading is at 30 mVrms.
+
+### Convergence runs
+
+Square-law bench, first cut (schematic), tt, 2 us phases. Points are the accepted time points and, after the
+slash, the rejected ones; CPU is the whole `signoff sim` on one core.
+
+| run | tolerances | step | fit_gain_v2 | reading_3mv | sq_err_db | sq_err_3mv_db | points | CPU |
+|---|---|---|---|---|---|---|---|---|
+| chosen | 1e-5, 1e-10, 1e-15 | T/10 | 8.2951 | 0.75928 mV | 0.1231 | 0.1377 | 673683 / 411 | 4.9 min |
+| half step | 1e-5, 1e-10, 1e-15 | T/20 | 8.2931 (-0.02%) | 0.75909 (-0.02%) | 0.1230 | 0.1377 | 1349135 / 215 | 9.3 min |
+| tenth, trtol 70 | 1e-6, 1e-11, 1e-16 | T/10 | 8.2951 (0.00%) | 0.75928 (0.00%) | 0.1231 | 0.1377 | 673677 / 406 | 4.5 min |
+| tenth | 1e-6, 1e-11, 1e-16 | T/10 | 8.2523 (-0.52%) | 0.75928 (0.00%) | 0.1231 | 0.1423 | 1122076 / 232214 | 8.1 min |
+| review's settings | 1e-4, 1e-9, 1e-14 | T/10 | 8.2951 | 0.75550 (-0.50%) | 0.1231 | 0.1334 | 672894 / 49 | 4.8 min |
+| same, half step | 1e-4, 1e-9, 1e-14 | T/20 | 8.2890 | 0.75306 | 0.1209 | 0.1291 | 1348686 / 1 | 9.4 min |
+| same, double step | 1e-4, 1e-9, 1e-14 | T/5 | 8.3035 | 0.76002 | 0.1232 | 0.1379 | 337141 / 135 | 2.4 min |
+| double step | 1e-5, 1e-10, 1e-15 | T/5 | 8.3061 | 0.76006 | 0.1774 | 0.1919 | 565813 / 131092 | 4.4 min |
+| T/3 | 1e-5, 1e-10, 1e-15 | T/3 | 8.2527 | 0.77880 | 0.1494 | 0.1906 | 581500 / 186250 | 4.5 min |
+
+The literal tenth-tolerance run moves the fit gain by 0.52%, just over the bound, and is the error control
+at work: the same tolerances with the base run's step control (trtol 70) move nothing.
+
+Core bench, first cut's core (schematic), tt, gain_v2 at 30 mVrms and at 3 mVrms (vrms_mv = 3).
+
+| run | tolerances | step | gain_v2, 30 mVrms | gain_v2, 3 mVrms | points (30 mVrms) | CPU |
+|---|---|---|---|---|---|---|
+| chosen | 1e-5, 1e-10, 1e-15 | T/20 | 8.0931 | 8.4904 | 336014 / 0 | 0.6 min |
+| tenth | 1e-6, 1e-11, 1e-16 | T/20 | 8.0884 (-0.06%) | 8.4904 (0.00%) | 340329 / 0 | 0.6 min |
+| half step | 1e-5, 1e-10, 1e-15 | T/40 | 8.0926 (-0.01%) | 8.4889 (-0.02%) | 672012 / 0 | 1.2 min |
+| step T/10 | 1e-5, 1e-10, 1e-15 | T/10 | 8.0949 | 8.4924 | 168014 / 0 | 0.3 min |
+| step T/10, tenth | 1e-6, 1e-11, 1e-16 | T/10 | 8.0539 (-0.5%) | 8.4924 | 319245 / 67216 | 0.6 min |
+| step T/10, tenth, trtol 70 | 1e-6, 1e-11, 1e-16 | T/10 | 8.0949 | | 168014 / 0 | 0.3 min |
+
+The core bench takes 1/20 of the period, where its literal tenth-tolerance run keeps the fixed step, because
+the bench is short.
+
+Chain, tt, PHASE = 160 cycles. The chosen settings were compared on the first cut with the drawn core
+extracted; the first cut (schematic) runs show the error control at 1e-5.
+
+| netlist | tolerances | step | gain_v2 | phase_drift_pct | points | CPU |
+|---|---|---|---|---|---|---|
+| first cut, drawn core (chosen) | 1e-4, 1e-9, 1e-14 | T/10 | 7.6787 | 0.658 | 638411 / 111 | 6.8 min |
+| first cut, drawn core | 1e-4, 1e-9, 1e-14 | T/20 | 7.6759 (-0.04%) | 0.658 | 1263458 / 72 | 11.4 min |
+| first cut, drawn core | 1e-6, 1e-11, 1e-16 | T/20 | 7.6565 (-0.29%) | 0.658 | 2562539 / 427986 | 22.5 min |
+| first cut | 1e-5, 1e-10, 1e-15 | T/10 | 8.0143 | 0.529 | 1362105 / 359145 | 14.1 min |
+| first cut | 1e-5, 1e-10, 1e-15 | T/20 | 8.0682 | 0.529 | 1263965 / 260 | 13.0 min |
+
+A hundredth of the tolerances with half the step moves the gain by 0.29%, and that run is itself under the
+error control, which reads low. The literal tenth-tolerance run at the chosen step (1e-5 at T/10) was made
+on the first cut only, where it falls under the error control and reads 0.67% under the same tolerances at
+T/20; it was not repeated with trtol 70.
+
+Flatness bench, current macro (drawn core extracted), tt, 2 us phases; gains in V^-1.
+
+| run | tolerances | step | 1.5 GHz | 2.0 GHz | 2.4 GHz | 3.0 GHz | flat_dev_pct | points | CPU |
+|---|---|---|---|---|---|---|---|---|---|
+| chosen | 1e-5, 1e-10, 1e-15 | T/10 at 3.0 GHz | 7.5883 | 7.6764 | 7.6963 | 7.7321 | 1.108 | 724962 / 307 | 5.8 min |
+| half step | 1e-5, 1e-10, 1e-15 | T/20 | 7.5873 (-0.01%) | 7.6751 (-0.02%) | 7.6948 (-0.02%) | 7.7136 (-0.24%) | 1.049 | 1440554 / 172 | 11.0 min |
+| tenth, trtol 70 | 1e-6, 1e-11, 1e-16 | T/10 | 7.5883 (0.00%) | 7.6764 (0.00%) | 7.6963 (0.00%) | 7.7321 (0.00%) | 1.108 | 724962 / 307 | 5.8 min |
+| tenth | 1e-6, 1e-11, 1e-16 | T/10 | 7.5783 (-0.13%) | 7.6378 (-0.50%) | 7.6481 (-0.63%) | 7.6694 (-0.81%) | 0.722 | 1228540 / 237795 | 9.8 min |
+
+As in the square-law bench, the literal tenth-tolerance run falls under the error control and reads up to
+0.81% low at 3.0 GHz, while the same tolerances with the base run's step control (trtol 70) move nothing.
+The half step moves the 3.0 GHz gain by 0.24%, the most of any gain, because that carrier has ten points a
+period.
+
+### Phase count
+
+phase_settled compares OUT over the last half of the reading window with OUT over the half-microsecond
+before the window, in % of the RF's change. The worst phase is the one after the RF steps off, where the
+filters decay with about 0.44 us at ss_cold. The margin asked of PHASE is half the limit (1%) at every
+corner, in steps of 10 cycles. Chain at the chosen settings, current macro (drawn core extracted), 50 MHz
+clock. The figures at 160 and 170 cycles come from the 180-cycle runs, with the windows moved to end 160 or
+170 cycles after each edge (an estimate, a little low, because each phase then starts better settled); the
+first cut with the drawn core gave 0.66%, 1.70% and 0.13% at tt, ss_cold and ff_hot in real 160-cycle runs.
+
+| corner | phase_drift_pct, 180 cycles | 170 cycles (estimate) | 160 cycles (estimate) | gain_v2 | t_wake_us | CPU |
+|---|---|---|---|---|---|---|
+| tt | 0.146 | 0.32 | 0.65 | 7.679 | 2.68 | 6.2 min |
+| ss_cold | 0.596 | 1.00 | 1.63 | 8.343 | 3.36 | 6.1 min |
+| ff_hot | 0.021 | 0.02 | 0.14 | 6.494 | 2.12 | 6.1 min |
+
+PHASE = 180 cycles (3.6 us at 50 MHz) is the least such count: 170 cycles reaches 1.00% at ss_cold. The
+reading window stays 1 us.
+
+### Bench phases
+
+The flatness and square-law benches drive CHOP themselves. Their phases went from 2.5 us to 2 us with the
+same 0.5 us reading window and the same first pair at 4 us, which shortens squarelaw from 34 to 28 us and
+flatness from 29 to 24 us. Runs with the phases doubled to 4 us (current macro, tt, chosen settings) move no
+gain or reading by 0.5% and no square-law error by 0.05 dB.
+
+| bench | figure | 2 us phases | 4 us phases | moved |
+|---|---|---|---|---|
+| squarelaw | fit_gain_v2 | 7.8842 | 7.8987 | +0.18% |
+| squarelaw | reading_3mv | 0.72037 mV | 0.72344 mV | +0.43% |
+| squarelaw | sq_err_db | 0.1096 | 0.1132 | +0.004 dB |
+| squarelaw | sq_err_3mv_db | 0.1227 | 0.1285 | +0.006 dB |
+| flatness | gain at 1.5 GHz | 7.5883 | 7.6178 | +0.39% |
+| flatness | gain at 2.0, 2.4, 3.0 GHz | 7.6764, 7.6963, 7.7321 | 7.6574, 7.6771, 7.7129 | -0.25% each |
+| flatness | flat_dev_pct | 1.108 | 0.633 | -0.47 points |
+
+The doubled runs took 9.8 and 10.2 minutes. The largest moves have little to spare. The 3 mVrms reading and
+the 1.5 GHz gain each follow a step of the RF from zero at the start of their pair, and the filter has not
+quite settled 1.5 us later. The flatness figure moves by 0.47 points because the 1.5 GHz gain and the others
+move in opposite directions; it stays far inside its 15% limit.
+
+### Run time
+
+CPU time of one `signoff sim` at tt on one core. Before: the first cut's decks and settings (first cut,
+schematic). After: the chosen settings and phases on the current macro (drawn core extracted, which adds the
+extraction to the core bench).
+
+| bench | before | CPU before | after | CPU after |
+|---|---|---|---|---|
+| chain | 1e-3, 1e-6, 1e-12, T/25, PHASE 320, 38.7 us | 15.9 min | 1e-4, 1e-9, 1e-14, T/10, PHASE 180, 27.5 us | 6.2 min |
+| flatness | 1e-3, 1e-6, 1e-12, T/25 at 3.0 GHz, 29 us | 13.7 min | 1e-5, 1e-10, 1e-15, T/10 at 3.0 GHz, 24 us | 5.8 min |
+| squarelaw | 1e-3, 1e-6, 1e-12, T/25, 34 us | 10.7 min | 1e-5, 1e-10, 1e-15, T/10, 28 us | 5.2 min |
+| core | 1e-4, 1e-9, 1e-14, T/10 | | 1e-5, 1e-10, 1e-15, T/20 | 0.8 min |
+| current | unchanged | | Gear, 10 ns | 0.05 min |
+
+The whole CI's RF benches after the change, from these figures: chain at 3 corners (6.1 to 6.2 minutes each,
+18.4 core-minutes), flatness at 3 (17.3), squarelaw at 3 corners and 8 mismatch samples at tt (11 runs,
+57.2), core at 3 (2.5, with the extraction), current at 3 corners and again at 3 for the planted fault
+(0.3). That is about 96 core-minutes, against 207 core-minutes for the same runs before (from the CPU
+before, the core bench not counted; the clean-clone CI of 2026-12-23 took 227 in all). Stability, insertion
+and noise took 3 s together at tt, and headroom about 2 s a sample (its 90 runs about 3 core-minutes). The
+estimate leaves out DRC, LVS and extraction of the drawn core, the planted layout fault's rebuild, the unit
+tests and the Icarus bench, which were not timed here. With the longest run at 6.2 minutes, the benches need
+about 12 minutes of 8 cores when packed well, and the target of 150 core-minutes and 30 minutes on 8 cores
+holds by estimate. CI prints its CPU total at the end of each run, which is the measurement that this
+estimate awaits.
+
+## Crossings of the operating range
+
+Each block's shortest bench ran once at the crossings that the ranges allow, beside the three corners of CI
+(`make crossings`, configurations signoff/crossings/, corners in signoff/crossings/corners.toml, 2026-12-24,
+drawn core extracted, chopper and amplifier schematic). The chopper and the sequencer have no bench shorter
+than the chain, so the chain ran there too (`signoff sim signoff/crossings/acardet_crossings.toml chain`).
+Every row held at every crossing, so no block needed mending and no new row was added.
+
+| corner | process, VDD, T, passives | core_gain | gain (chain) | wake-up | phase drift | headroom, mean - 3 sigma (30 samples) | phase margin | IL active, powered down | idd active, powered down |
+|---|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | ss, 1.98 V, 0 C, high | 8.39 V^-1 | 8.37 V^-1 | 3.36 us | 0.57% | 211 mV | 72.3 deg | 0.015, 0.010 dB | 86.7 uA, 0.3 nA |
+| ff_hot_lv | ff, 1.62 V, 85 C, low | 6.51 V^-1 | 6.48 V^-1 | 2.23 us | 0.02% | 180 mV | 69.1 deg | 0.014, 0.010 dB | 83.0 uA, 22 nA |
+| ss_cold_low_rc | ss, 1.62 V, 0 C, low | 7.90 V^-1 | 7.83 V^-1 | 2.18 us | 0.01% | 193 mV | 69.5 deg | 0.016, 0.011 dB | 84.2 uA, 0.2 nA |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 6.92 V^-1 | 6.91 V^-1 | 2.96 us | 1.23% | 195 mV | 73.1 deg | 0.013, 0.009 dB | 84.9 uA, 24 nA |
+| tt_low_rc | tt, 1.8 V, 27 C, low | 7.44 V^-1 | 7.42 V^-1 | 2.06 us | 0.01% | 213 mV | 69.3 deg | 0.015, 0.011 dB | 86.4 uA, 0.3 nA |
+| tt_high_rc | tt, 1.8 V, 27 C, high | 7.91 V^-1 | 7.89 V^-1 | 3.27 us | 0.75% | 209 mV | 72.9 deg | 0.014, 0.009 dB | 86.2 uA, 0.3 nA |
+
+The limits are those of the rows: gain at least 5 V^-1, wake-up at most 10 us, phase drift at most 2%,
+headroom at least 120 mV, phase margin at least 45 deg, insertion loss at most 0.2 dB, supply current at
+most 150 uA and 1 uA. The least gain is at fast and hot with low passives (1/(2 n Vt) at 85 C and the MIM
+at cap low), whatever the supply. The phase drift is largest with high passives, whose slower filters
+still decay when the phase after the RF step is read; at 1.23% it keeps 0.77 points of the 2% limit.
+
+## Op-amp (cells/opamp.spice) and difference amplifier (cells/amp.spice): R2, V1
+
+Figures from `signoff sim signoff/acardet.toml stability`, `current` and `headroom` at each corner
+(schematic, 2026-12-24) and, where marked, from scratch decks of the first cut's op-amp (schematic,
+2026-12-23).
 
 - Two-stage Miller op-amp: pfet_01v8_lvt input pair 40/2 um at 2 uA each, folded into 3 uA NMOS sinks,
   a cascoded first stage with a wide-swing PMOS mirror, an NMOS common-source second stage with a 72-unit
   PMOS current source, Cc = 0.40 pF (MIM). Folded cascode because the 10 kOhm load caps the second stage at
-  about 12 dB, so the first stage must give about 70 dB for A0 >= 80 dB; an LVT pair because pfet_01v8
-  needs |Vgs| of about 1.1 V at ss_cold. Every current comes from the 2 uA IB through an NMOS diode
-  (0.72 to 0.75 V). Power-down parks the PMOS bias gates at VDD and the NMOS ones at VSS: 0.4 nA at ff_hot.
-- Network: R1 one 500 kOhm res_high_po unit (0.35 x 501.6 um), R2 ten such units, so the ratio is exact.
-  R2's 0.17 pF of body capacitance to ground would act as a distributed delay (about 0.15 us) at the
-  1 MHz crossover, which no single MIM cancels; the 7 units nearest the driven end sit in an n-well tied
-  to OUT (VREF on the other side), which cancels the line's capacitive current to first order, and
-  C2 = 20 fF across each R2 takes the rest (R2 C2 = (R1 + Rs) C_N with C_N about 0.2 pF).
+  about 12 dB, so the first stage must give about 70 dB for A0 >= 80 dB; folding also keeps the pair
+  saturated at an input common mode of 0.40 to 0.55 V. An LVT pair because pfet_01v8 needs |Vgs| of about
+  1.1 V at ss_cold, which leaves no room under 1.62 V at 0.55 V common mode; pfet_01v8_lvt needs about 0.6 V.
+- Bias: the mirror sources 2 uA into IB, where a diode of two nfet_01v8 2/8 um units takes it (0.72 V at
+  tt, 0.75 V at ss_cold). Every bias current is a repeated unit: NMOS 2/8 um at 1 uA, PMOS 1/2 um at
+  1 uA. Two NMOS units feed the PMOS master, two PMOS units at 2 uA, which sets the tail (4 units), the
+  NMOS cascode-bias branch (1 unit) and the second stage (72 units). The PMOS cascode bias is a 1.2/8 um
+  diode at 1 uA (PC = VDD - 1.43 V, so the cascoded mirror keeps about 5 Vdsat at every corner), the NMOS
+  cascode bias a 1/16 um diode at 1 uA (NC = 0.92 to 0.95 V, so the folding nodes sit at 0.27 to 0.33 V and
+  the sinks stay saturated). Power-down parks the PMOS bias gates at VDD and the NMOS ones at VSS: 0.4 nA
+  at ff_hot.
+- Arrays are kit devices with m = mult, so that the kit's mismatch sigma is that of the whole array.
+  Every MOSFET is single finger, with ad = as = 0.29 W and pd = ps = 2 (W + 0.29).
+- Network (acardet_amp_net): R1 one 500 kOhm res_high_po unit (0.35 x 501.6 um, heads included), R2 ten
+  such units, so the ratio is exact. Each unit carries 17.4 fF of body capacitance (0.106 fF/um^2), half
+  at each end in the kit's model. R2's 0.17 pF of it to ground would act as a distributed delay (about
+  R2 C/6 = 0.15 us) at the 1 MHz crossover, which no single MIM cancels; the 7 units nearest the driven
+  end sit in an n-well tied to OUT (VREF on the other side), which cancels the line's capacitive current
+  to first order, and C2 = 20 fF across each R2 takes the rest (R2 C2 = (R1 + Rs) C_N, with C_N about
+  0.2 pF and R1 + 4 kOhm left of R1 + Rs near the crossover, where the filter capacitor shorts most of Rs).
+  Seven of ten bootstrapped units gave the flattest feedback factor in simulation.
+- Estimated parasitics of the network, not designed parts: the n-well under each bootstrapped string
+  (7 units folded at about 1.7 um pitch, 6600 um^2 and 330 um of edge) is 0.6 pF at 0.45 V reverse bias
+  with the kit's n-well junction constants (0.09 fF/um^2, 0.58 fF/um), and each op-amp input carries
+  5 fF of wiring.
+
+The network is a cell of its own, acardet_amp_net, which acardet_amp uses beside the op-amp. The
+stability bench places the Tian probe between the op-amp's output and that same cell, so it measures
+the loop of the design and keeps no copy of it.
+
+Offset by hand (Pelgrom, the kit's matching constants, gm ratios from the tt operating point):
+
+| devices | size | sigma of the pair | at the input |
+|---|---|---|---|
+| input pair | pfet_01v8_lvt 40/2 um | 10.89 mV um x sqrt(2/80) = 1.72 mV | 1.72 mV |
+| folding sinks | nfet_01v8 6/8 um | 3.356 mV um x sqrt(2/48) = 0.69 mV | 0.65 mV (gm ratio 0.94) |
+| mirror top pair | pfet_01v8 20/2 um | 5.856 mV um x sqrt(2/40) = 1.31 mV | 0.68 mV (gm ratio 0.52) |
+| total | | | 1.96 mV (target 3 mV) |
 
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phase margin (stability bench) | 71.3 deg | 73.5 deg | 67.7 deg |
-| unity-gain frequency of the loop | 1.02 MHz | 0.99 MHz | 0.99 MHz |
-| A0 in place | 90.5 dB | 90.5 dB | 88.8 dB |
-| 0.1% settling after a 50 mV output step (scratch) | 1.7 us | 1.2 us | 1.5 us |
-| offset sigma (scratch mismatch runs, 100 to 200 samples) | 2.1 mV | 2.3 mV | 2.1 mV |
-| second-stage current | 74.7 uA | 72.4 uA | 77.2 uA |
+| phase margin (stability bench) | 71.4 deg | 72.7 deg | 68.9 deg |
+| unity-gain frequency of the loop | 1.05 MHz | 1.06 MHz | 0.98 MHz |
+| gain margin | 27.7 dB | 28.9 dB | 24.0 dB |
+| A0 in place | 92.0 dB | 92.9 dB | 89.4 dB |
+| second-stage current, OUT at VREF (scratch operating point of the headroom deck) | 72.3 uA | 70.4 uA | 71.3 uA |
+| supply current, active (current bench) | 86.3 uA | 84.0 uA | 85.2 uA |
+| 0.1% settling after a 50 mV output step (first cut, scratch) | 1.7 us | 1.2 us | 1.5 us |
+| offset sigma (first cut, scratch mismatch runs, 100 to 200 samples) | 2.1 mV | 2.3 mV | 2.1 mV |
 
-At the crossing tt with res high and cap low (scratch, parameter files swapped by hand) the phase margin
-is 67.3 deg; at res low and cap high 75.5 deg.
+The first cut (one 2/0.5 um PMOS master) gave 71.3, 73.5 and 67.7 deg, A0 90.5, 90.5 and 88.8 dB and
+88.7 uA of supply current at tt in the same benches. The offset and settling figures were not run again:
+the change touches neither the input pair, the sinks nor the top pair, and leaves the output pole where
+it was. At the crossing tt with res high and cap low (first cut, scratch, parameter files swapped by
+hand) the phase margin was 67.3 deg; at res low and cap high 75.5 deg.
+
+### Output swing, VREF and headroom over mismatch (V1)
+
+The class-A second stage cannot lift OUT above 10 kOhm x I(XMP9), and its NMOS pulls OUT down to about
+15 mV. The range over which OUT follows VREF within 1% was found with the headroom deck held active
+and VREF swept in a DC analysis (scratch, schematic, nominal, 2026-12-24):
+
+| corner | OUT follows VREF within 1% | floor, ceiling (clipped) |
+|---|---|---|
+| tt | 0.036 to 0.712 V | 0.015, 0.721 V |
+| ss_cold | 0.035 to 0.694 V | 0.015, 0.701 V |
+| ff_hot | 0.045 to 0.696 V | 0.016, 0.711 V |
+
+The bench sets VREF to 0.36 V, the middle of the range at ss_cold, the corner with the least room. In
+each chopper phase OUT sits at VREF plus ten times the detector-replica difference and the offset, and
+30 mVrms moves it by about 80 mV up in one phase and down in the other, so the middle gives equal room
+both ways. The first cut used the detector's DC level (0.48 V), only 0.22 V under the ceiling at ss_cold.
+VREF does not set the op-amp's input level: the filters do, through R1 and R2, and the change moves it by
+(0.48 - 0.36)/11 = 11 mV. Departure from the plan: the plan's VREF of about 0.40 V is 0.36 V by
+simulation.
+
+The ceiling's spread over mismatch came from the PMOS master. In the first cut one 2/0.5 um device at
+1 uA (moderate inversion, gm/Id about 15 V^-1, 1 um^2 of gate) fed the 72 units, and its threshold
+mismatch alone spread the ceiling by about 9%. The PMOS unit is now 1/2 um (W/L 0.5, strong inversion,
+twice the gate area) and the master is two units at 2 uA, fed by two NMOS units, so its error averages
+over two devices. The ceiling's sigma at ss_cold fell from 67 to 32 mV (30 samples). What remains is
+mostly the bias current's spread ahead of the master: with an ideal 1 uA IBIAS sink and 4/8 um PMOS units
+(master of four) the ceiling's sigma was 10 mV, so about 23 mV comes from the bench's two-transistor
+sink (benches/bench_env.inc), the core's mirror and the op-amp's NMOS bias units. The extra 1 uA of the
+master is more than returned by the second stage, whose longer units now copy the master more exactly
+(72.3 against 74.7 uA at tt). The larger gate area on PB (about 1 pF) is charged by the master's 2 uA:
+PB and OUT settle after PD_N rises as fast as before (OUT within 1 mV after 3.6 us at ss_cold).
+
+Other sizes tried, headroom bench at ss_cold with VREF 0.48 V, 30 samples, with the core's schematic of
+2026-12-23 and the op-amp swapped in a scratch configuration (2026-12-24):
+
+| PMOS unit, master | ceiling sigma | PB within 1 mV of its level after PD_N rises |
+|---|---|---|
+| 2/0.5 um, one unit (first cut) | 63 mV | 0.9 us |
+| 1/2 um, one unit | 36 mV | |
+| 1/2 um, two units (chosen) | 31 mV | 1.1 us |
+| 1/2 um, four units | 29 mV | 1.0 us |
+| 1/4 um, one unit | 29 mV | 2.7 us |
+| 2/4 um, one unit | 29 mV | 4.2 us |
+| 4/8 um, four units | 26 mV | |
+
+Output headroom over mismatch, the project's row output_headroom: the least gap at zero RF between OUT in
+either phase and that sample's own ceiling and floor, found by pushing VREF to 1.1 V and -0.3 V (bench
+headroom, 30 fixed-seed samples a corner, schematic, 2026-12-24). The row asks for 120 mV of mean less
+3 sigma: 90 mV for the 30 mVrms phase swing and 30 mV for the bend near each clip level and the
+uncertainty of a 30-sample sigma. The first cut and the two changes alone were run with the op-amp or
+VREF swapped in a scratch configuration, on the same core.
+
+| configuration | corner | mean | sigma | mean - 3 sigma | least sample |
+|---|---|---|---|---|---|
+| first cut: 2/0.5 um master, VREF 0.48 V | ss_cold | 167 mV | 76 mV | -61 mV | 0 mV (clipped) |
+| | tt | 200 mV | 76 mV | -27 mV | 17 mV |
+| | ff_hot | 212 mV | 68 mV | 7 mV | 44 mV |
+| VREF 0.36 V alone | ss_cold | 268 mV | 62 mV | 83 mV | 98 mV |
+| | tt | 286 mV | 50 mV | 136 mV | 138 mV |
+| | ff_hot | 293 mV | 42 mV | 168 mV | 165 mV |
+| matched master alone, VREF 0.48 V | ss_cold | 178 mV | 51 mV | 24 mV | 54 mV |
+| | tt | 198 mV | 50 mV | 47 mV | 78 mV |
+| | ff_hot | 189 mV | 47 mV | 47 mV | 77 mV |
+| both (the design) | ss_cold | 285 mV | 41 mV | 163 mV | 174 mV |
+| | tt | 296 mV | 37 mV | 187 mV | 197 mV |
+| | ff_hot | 292 mV | 35 mV | 186 mV | 197 mV |
+
+Neither change holds the row alone. The design over 100 samples at ss_cold (`signoff sim
+signoff/acardet.toml headroom --corner ss_cold --samples 100`) gave a mean of 283 mV, a sigma of 36 mV
+and 174 mV for mean less 3 sigma; the ceiling's sigma was 27 mV there. The first cut over the same
+100 samples gave 171 mV, 66 mV and -27 mV, with a ceiling sigma of 58 mV, and one sample clipped at zero RF. The RF itself was not run over
+mismatch in this bench: the row takes the phase swing from the chain's gain. The chain at ss_cold after
+both changes (`signoff sim signoff/acardet.toml chain --corner ss_cold`, schematic, with the solver
+settings that chain.sp had on 2026-12-24) read 8.02 V^-1, a wake-up of 3.24 us and a phase drift of
+0.0001%; the other corners and the RF benches were not run again.
 
 Departure from the plan: the output swing target "0.15 V to VDD - 0.4 V into 10 kOhm" cannot be met by a
-class-A second stage within the 80 uA budget (it needs 122 to 158 uA). The swing into 10 kOhm is 0.03 V to
-0.70 V (ss_cold), 0.72 V (tt), 0.745 V (ff_hot), at 90% of the small-signal gain. The reading needs
-VREF +- 10 x (signal + offset + mismatch), about 0.2 to 0.7 V, so the target is restated as 0.1 to 0.7 V into
-10 kOhm. It is tight at ss_cold; the model's clipping (second review S2) must use these limits.
+class-A second stage within the 80 uA budget (it needs 122 to 158 uA). The swing is restated as the
+range in the first table above; the model's clipping (second review S2) must use these limits.
+
+## Drawn core (layout/acardet_core.tcl)
+
+The core is drawn by one Magic Tcl script from the kit's device generators (`make layout` writes
+build/layout/acardet_core.gds; `make layout-png` writes the picture below). It measures 10,355 um^2
+(about 122 x 85 um).
+
+![acardet_core layout](acardet_core_layout.png)
+
+The picture is the drawn layout itself, not a simulation: `make layout-png` on the GDS of
+`make layout`, 2026-12-24 (metal1 blue, metal2 red, metal3 green, metal4 yellow, MIM plates dark).
+
+Floorplan, top to bottom: the two taps either side of the diode array, the Rf/Rb array under them in
+the middle column with the two Cf arrays on either side, then the mirror's main row with its cascodes
+above it, and the cascode resistor Rc under the main row. The detector side is on the left and the
+replica side on the right, drawn as mirror images.
+
+| part | arrangement |
+|---|---|
+| taps (2 x 9.85 um MIM) | mirrored about the core's axis, each beside the diode array; the detector's bottom plate is the RF pin, the replica's joins the ground plate of the filter capacitors |
+| diodes (4 x nfet_01v8_lvt 3/0.25) | common centroid A B / B A in two rows, a dummy at each row end, each unit in its own substrate ring; the dummies have every terminal on VSS |
+| Rf and Rb | one res_high_po 0.35 um array of 8 equal units: dummy, RfA, RfB, RbA, RbB, RfB, RfA, dummy, so both Rf have their centroid on the axis |
+| Cf (2 x 4 units of 19.23 um) | a 2 x 2 block a side, mirrored, bottom plates joined on metal3 to VSS, top plates joined on metal4 |
+| mirror main devices (pfet_01v8_lvt 5/10) | one row, dummy, M4A, M2, M1, M3, M4B, dummy: the detector (M2) and replica (M3) branches either side of the input device, shared n-tap rings |
+| cascodes, park and pass switches | above the drains of their main devices; Rc as 6 + 2 dummy units under the main row |
+
+Changes to the schematic, each to what is drawn (the kit's MIM is at most 30 x 30 um, and a 215 um
+resistor is drawn as units):
+
+| element | before | drawn | value |
+|---|---|---|---|
+| Cf | one MIM 38.6 x 38.6 um | four 19.23 x 19.23 um in parallel | 3.003 to 3.005 pF (+0.05%) |
+| Rf | res_high_po 0.35 x 64 um | two 31.76 um units in series | 64.74 to 65.22 kOhm (+0.75%) |
+| Rb | 0.35 x 32 um | one 31.76 um unit (the Rf array's unit) | 32.85 to 32.61 kOhm (-0.72%) |
+| Rc | 0.35 x 215 um | six 35.03 um units in series | 215.2 kOhm (+0.01%) |
+| Cw_rf, Cw_fd, Cw_fr, Cw_det | estimated wire loads | removed | the extraction brings the real loads |
+
+Values are the kit model's at tt (a head resistance of 718 Ohm for each unit and 996 Ohm/um of body for
+0.35 um). Rf and Rb share one unit length so that they can be interdigitated in one array, and the
+length splits the error between them.
+
+Sign-off of the drawn core, `signoff run signoff/acardet_core.toml` (kind analog, capacitance-only
+extraction, bench core, 2026-12-24): SIGNOFF PASS. DRC has no error in the kit's KLayout deck nor in
+Magic's full rules, LVS matches, and the planted layout fault fails LVS.
+
+| core_gain (bench core) | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| extracted (signoff run, limit 5 V^-1) | 7.70 V^-1 | 8.39 V^-1 | 6.51 V^-1 |
+| schematic, after the changes above (`signoff sim ... core --schematic`) | 8.26 V^-1 | 8.92 V^-1 | 7.06 V^-1 |
+
+Extracted wiring capacitance (`signoff extract signoff/acardet_core.toml`, Magic, capacitance only):
+
+| net | in all | to VSS | notes |
+|---|---|---|---|
+| DET | 18.4 fF | 6.5 fF | 9.5 fF to RF, in parallel with Ccp; 1.5 fF to DETR |
+| DETR | 18.1 fF | 15.4 fF | |
+| FDET | 148.8 fF | 147.6 fF | the top plates' metal4 over the ground plate |
+| FREP | 149.3 fF | 147.9 fF | |
+| RF | 13.4 fF | 3.5 fF | |
+
+By hand, the DET load beyond the 2 fF estimate lowers alpha from about 0.95 to 0.92, which accounts for
+most of the 7% between the schematic and extracted gain. The load on FDET and FREP adds 5% to the
+filter's time constant.

@@ -68,6 +68,20 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Output swing up to VDD - 0.4 V into 10 kOhm needs 122 to 158 uA in a class-A stage: not met within the
   80 uA budget; the target is restated in doc/design.md.
 
+## Output headroom over mismatch (V1)
+- Failed: the highest of the four reading states at 30 mVrms was only 2.4 sigma under the op-amp's
+  ceiling at ss_cold (design review V1), and a die past the ceiling reads low. The headroom bench
+  (first-cut op-amp, VREF 0.48 V, 30 samples, schematic) gave -61 mV at ss_cold for mean less 3 sigma
+  of the least zero-RF gap, -27 mV at tt and 7 mV at ff_hot, against the 120 mV that the signal and a
+  margin need; one sample in 30 was clipped with no RF at all.
+- Cause: the class-A stage's ceiling is 10 kOhm x I(XMP9), and the 72 source units copied one 2/0.5 um
+  PMOS master in moderate inversion, whose threshold mismatch spread the ceiling by 67 mV (1 sigma) around
+  0.69 V. VREF sat at the detector's DC level, 0.22 V under the ceiling and 0.46 V over the floor.
+- Fix: VREF 0.36 V, the middle of the range over which the loaded amplifier follows it at ss_cold; PMOS
+  bias unit 1/2 um and a master of two units at 2 uA (ceiling sigma 32 mV). The project's row
+  output_headroom holds it: 163 mV at ss_cold, 187 mV at tt, 186 mV at ff_hot. Neither change alone holds
+  the row.
+
 ## Current bench: trapezoidal ringing in power-down
 - Failed: in the first whole CI run (2026-12-23) the current bench at tt stopped on "supply current
   -0.035 uA is below -1 nA" in the powered-down window.
@@ -77,3 +91,45 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   biased high instead: 29 and 32 nA).
 - Fix: Gear integration and steps of at most 10 ns in that bench. Powered down: 0.34 nA at tt, 0.18 nA at
   ss_cold, 24 nA at ff_hot, flat to 0.01 nA over the window (signoff sim current, schematic).
+
+## Drawn core (layout/acardet_core.tcl)
+- Magic's `load` of a cell that is already on disk reads it, so a rerun of the script drew every
+  generator over its old drawing and DRC failed on both copies. Fix: `make layout` empties
+  build/layout before each run.
+- First DRC run (Magic full rules), 46 errors: the metal4 straps of the Cf top plates left a 0.17 um
+  notch above each plate (met4.2), the via stacks on the taps' top-plate exits sat 0.9 um from the MIM
+  (capm.11 asks 1.34 um), the n-tap ring's local interconnect of the main PMOS lies 0.175 um inside its
+  tap (li.3 against the bridges to the cascodes' rings), and the isolated metal3 landings of the via
+  stacks were under 0.24 um^2. Fix: straps overlapping the plates, exits lowered, bridges and supply ties
+  placed on the ring as drawn, 0.5 um metal3 landings.
+- The diode unit's gate contact alone is under metal1's minimum area, an error inside the unit cell.
+  Fix: the unit is drawn diode-connected, its gate contact joined to its drain in the cell.
+- A pin label placed over metal of a subcell only was moved to space by Magic. Fix: a patch of the
+  pin's metal in the top cell under each label.
+
+## RF benches: figures of the first cut not converged (design review V3)
+- Failed: with reltol 1e-3, vntol 1e-6 and abstol 1e-12 the chain read 7.27 V^-1 at tt (first cut,
+  schematic, 2026-12-24), against 8.07 at reltol 1e-5 and a step of 1/20 of the RF period; the square-law bench's
+  3 mVrms reading still moved by 0.5% between reltol 1e-4 and 1e-5.
+- Cause: the rectified shift sits inside Newton's tolerance band at small levels.
+- Fix: tolerances and largest step chosen per bench by convergence runs (doc/design.md, "Solver settings and
+  run time").
+
+## RF benches: readings low under ngspice's step control
+- Failed: runs in which the truncation-error control shortened the step below the largest (a fifth to a
+  third of the time points rejected) read 30 mVrms 0.3 to 1.1% low and cost up to three times more: the
+  chain at reltol 1e-5 with a step of 1/10 of the RF period (8.01 V^-1 against 8.07 at 1/20), the
+  square-law bench at 1e-6 (fit gain 0.52% low) and at 1e-5 with 1/5 of the period.
+- Cause: the step control, not Newton's tolerances: the same tenth-tolerance run with trtol raised from 7
+  to 70, which keeps the fixed step, moved no figure.
+- Fix: each bench's tolerances and largest step are chosen together so that the step stays at its largest
+  (rejected points under 0.1%).
+
+## Flatness bench: timestep too small at the 3.0 GHz step
+- Failed: with its state times computed from parameters (first pair plus a multiple of the phase plus
+  2 ns), the flatness bench stopped at 20.002 us, where the carrier steps from 2.4 to 3.0 GHz ("Timestep
+  too small ... trouble with node chop"), at reltol 1e-4 and 1e-5 alike; with the steps moved 10 ns later
+  it stopped 10 ns later.
+- Cause: the computed times that Vfghz and the carrier gates share; the same times written as plain numbers
+  ran through. The mechanism inside ngspice was not traced.
+- Fix: plain numbers for the state times in benches/flatness.sp and benches/squarelaw.sp.
