@@ -41,7 +41,7 @@ test-rtl: $(BUILD)/rtl/tb_acardet_seq.vvp
 unit:
 	$(PYTHON) tests/run_tests.py
 
-demo: rtl
+demo: rtl layout
 	$(SIGNOFF) sim signoff/acardet.toml chain --corner tt --out $(BUILD)/demo
 
 # Every configuration, whole; a FAIL or ERROR stops the run. Then the list of open items.

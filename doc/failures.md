@@ -1,7 +1,7 @@
 # Design failures met, with cause and fix
 
 Each entry: what failed, the cause, the fix. Runs named are scratch decks (one block, kit models from
-`libs.tech/combined`) or benches under `signoff sim`; all schematic.
+`libs.tech/combined`) or benches under `signoff sim`; schematic unless an entry says extracted.
 
 ## Bias mirror: no headroom at ss_cold with pfet_01v8
 - Failed: the mirror's input branch needed Vsg = 1.3 V at 1 uA (ss, 0 C, 1.62 V), the IBIAS pin sat at
@@ -48,8 +48,9 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Failed: the chain bench took 17.5 minutes at tt on one core (plan: 5 minutes a bench).
 - Cause: about 0.4 ms a time step for the whole macro (ngspice's accounting: two thirds of it in device
   loading), and 2.3 M steps of 1/25 of the RF period over the 38.7 us that the 50 MHz sequencer needs.
-- Fix: not yet; recorded in signoff/pending. The short-phase benches now start their first phase pair at
-  4 us instead of 8 us, and every step is 1/25 of the RF period exactly, not rounded down.
+- Fix: converged tolerances with a step of 1/10 of the RF period (1/20 in the core bench), PHASE
+  180 cycles and 2 us phases in the flatness and square-law benches: the chain takes about 6 minutes a
+  corner (doc/design.md, Solver settings and run time).
 
 ## Op-amp and difference amplifier
 - Second-stage current source sized by width alone (2 um against 144 um): the two widths fall in different
