@@ -57,7 +57,7 @@ CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_low_rc,ff_hot_high_rc,tt_low_rc,tt_hig
 
 crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/acardet_core_crossings.toml core --corner $(CROSSINGS) --out $(BUILD)/crossings/core
-	$(SIGNOFF) sim signoff/crossings/acardet_crossings.toml stability headroom current insertion \
+	$(SIGNOFF) sim signoff/crossings/acardet_crossings.toml chain stability headroom current insertion \
 		--corner $(CROSSINGS) --out $(BUILD)/crossings/macro
 
 # Magic writes every cell of the script into its working folder, which starts empty so that no old

@@ -26,36 +26,58 @@ RF (which cancels detector-replica mismatch). The macro is powered down between 
 
 ## Results
 
-From `signoff run signoff/acardet.toml` in a clean clone (.ci/run), 2026-12-23, configuration
-signoff/acardet.toml (kind models), corners tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, res and cap high),
-ff_hot (1.98 V, 85 C, res and cap low), squarelaw also over 8 fixed-seed mismatch samples at tt. Every
-figure is **schematic** (junction areas and estimated wire loads; nothing is drawn or extracted yet).
-Verdict: SIGNOFF OPEN; what is not measured stands in signoff/pending. The table is signoff's
-spec/table.md of that run, copied as it was.
+From `.ci/run` in a clean clone with an empty HOME, 2026-12-24: `signoff run signoff/acardet.toml` (kind
+models) and `signoff run signoff/acardet_core.toml` (kind analog), corners tt (1.8 V, 27 C), ss_cold
+(1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low); squarelaw also over 8
+fixed-seed mismatch samples at tt, output headroom over 30 at each corner. Verdicts: SIGNOFF OPEN for
+acardet (what is not measured stands in signoff/pending), SIGNOFF PASS for acardet_core (DRC clean in the
+kit's KLayout deck and in Magic, LVS match, core_gain at every corner). Both planted faults were caught. CI
+took 17.8 minutes on 8 cores and 102.8 core-minutes in all.
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
-|---|---|---|---|---|---|---|---|
-| Whole circuit and sequencer at typical: conversion gain at 30 mVrms, 2.4 GHz | at least 5 | 7.2661 | V^-1 | tt | 7.2661 | 7.2661 | met on the schematic |
-| Conversion gain at 30 mVrms, 2.4 GHz: differential filter output over Vrms^2, after zero subtraction and chopper demodulation | at least 5 | 6.0791 | V^-1 | ff_hot | 6.0791 | 7.8789 | met on the schematic |
-| Wake-up from power-down to within 2% of the output change at 30 mVrms | at most 10 | 3.477 | us | ss_cold | 2.353 | 3.477 | met on the schematic |
-| Flatness 1.5 to 3.0 GHz at 30 mVrms: largest deviation of the gain from its mean | at most 15 | 5.5543 | % | ff_hot | 4.3205 | 5.5543 | met on the schematic |
-| Square-law error at 5, 10, 20 and 30 mVrms: largest deviation from a square-law fit | at most 1 | 0.13358 | dB | ss_cold | 0.089445 | 0.13358 | met on the schematic |
-| Square-law error at 5, 10, 20 and 30 mVrms over fixed-seed mismatch samples | at most 1 | 0.18494 | dB | tt sample 5 | 0.11547 | 0.18494 | met on the schematic |
-| Tap insertion loss 1.5 to 3.0 GHz, active (ngspice .sp) | at most 0.2 | 0.012245 | dB | ss_cold | 0.011006 | 0.012245 | met on the schematic |
-| Tap insertion loss 1.5 to 3.0 GHz, powered down (ngspice .sp) | at most 0.2 | 0.0070846 | dB | ss_cold | 0.0069415 | 0.0070846 | met on the schematic |
-| Supply current, active, at typical | at most 150 | 87.895 | uA | tt | 87.895 | 87.895 | met on the schematic |
-| Supply current, powered down (the specification's bound is at fast, 85 C; it is held at every corner) | at most 1 | 0.024405 | uA | ff_hot | 0.0001804 | 0.024405 | met on the schematic |
-| Phase margin of the difference amplifier's loop, driving 10 pF and 10 kOhm | at least 45 | 67.715 | deg | ff_hot | 67.715 | 73.482 | met on the schematic |
-| Model against transistors: amplifier output at 30 mVrms | at most 5 |  | % |  |  |  | not measured |
-| Sequencer self-checking bench around the model: failures | at most 0 |  |  |  |  |  | not measured |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |
-| Sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |
-| Noise referred to the detector node over the filter bandwidth (.noise estimate) | at most 50 | 158.24 | uV | ff_hot | 148.65 | 158.24 | missed on the schematic (stretch) |
-| Square-law error down to 3 mVrms | at most 1 | 0.14925 | dB | ss_cold | 0.10059 | 0.14925 | met on the schematic (stretch) |
-| The sequencer's settle count at the fastest tester clock (50 MHz) outlasts the measured wake-up: ready rises only after OUT has settled | at least 0 | 8.563 | us | ss_cold | 8.563 | 9.687 | met on the schematic |
-| Each chopper phase at the fastest tester clock (50 MHz) outlasts the amplifier's settling: OUT moves less than 2% of the RF's change between the reading window and the window before it | at most 2 | 0.0001037 | % | ss_cold | 2.0709e-07 | 0.0001037 | met on the schematic |
+The table is signoff's spec/table.md of each configuration, with the headroom row's description shortened
+and a last column added. **Extracted** means the drawn core extracted (capacitance only) with the chopper
+and amplifier as schematics (junction areas and estimated wire loads); **schematic** means no drawn part
+is in the bench. signoff words every status of the macro "on the schematic", since two of its cells are
+not drawn.
+
+| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
+|---|---|---|---|---|---|---|---|---|
+| Whole circuit and sequencer at typical: conversion gain at 30 mVrms, 2.4 GHz | at least 5 | 7.6788 | V^-1 | tt | 7.6788 | 7.6788 | met on the schematic | extracted |
+| Conversion gain at 30 mVrms, 2.4 GHz: differential filter output over Vrms^2, after zero subtraction and chopper demodulation | at least 5 | 6.4936 | V^-1 | ff_hot | 6.4936 | 8.3432 | met on the schematic | extracted |
+| Wake-up from power-down to within 2% of the output change at 30 mVrms | at most 10 | 3.363 | us | ss_cold | 2.121 | 3.363 | met on the schematic | extracted |
+| Flatness 1.5 to 3.0 GHz at 30 mVrms: largest deviation of the gain from its mean | at most 15 | 1.5619 | % | ss_cold | 0.90176 | 1.5619 | met on the schematic | extracted |
+| Square-law error at 5, 10, 20 and 30 mVrms: largest deviation from a square-law fit | at most 1 | 0.12227 | dB | ss_cold | 0.083402 | 0.12227 | met on the schematic | extracted |
+| Square-law error at 5, 10, 20 and 30 mVrms over fixed-seed mismatch samples | at most 1 | 0.10976 | dB | tt sample 1 | 0.10898 | 0.10976 | met on the schematic | extracted |
+| Tap insertion loss 1.5 to 3.0 GHz, active (ngspice .sp) | at most 0.2 | 0.014464 | dB | ss_cold | 0.014068 | 0.014464 | met on the schematic | extracted |
+| Tap insertion loss 1.5 to 3.0 GHz, powered down (ngspice .sp) | at most 0.2 | 0.010406 | dB | ff_hot | 0.0097462 | 0.010406 | met on the schematic | extracted |
+| Supply current, active, at typical | at most 150 | 86.299 | uA | tt | 86.299 | 86.299 | met on the schematic | extracted |
+| Supply current, powered down (the specification's bound is at fast, 85 C; it is held at every corner) | at most 1 | 0.024296 | uA | ff_hot | 0.00018178 | 0.024296 | met on the schematic | extracted |
+| Phase margin of the difference amplifier's loop, driving 10 pF and 10 kOhm | at least 45 | 68.878 | deg | ff_hot | 68.878 | 72.72 | met on the schematic | schematic |
+| Model against transistors: amplifier output at 30 mVrms | at most 5 |  | % |  |  |  | not measured |  |
+| Sequencer self-checking bench around the model: failures | at most 0 |  |  |  |  |  | not measured |  |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
+| Sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |  |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Noise referred to the detector node over the filter bandwidth (.noise estimate) | at most 50 | 159.23 | uV | ff_hot | 146.89 | 159.23 | missed on the schematic (stretch) | extracted |
+| Square-law error down to 3 mVrms | at most 1 | 0.135 | dB | ss_cold | 0.094254 | 0.135 | met on the schematic (stretch) | extracted |
+| The sequencer's settle count at the fastest tester clock (50 MHz) outlasts the measured wake-up: ready rises only after OUT has settled | at least 0 | 8.677 | us | ss_cold | 8.677 | 9.919 | met on the schematic | extracted |
+| Each chopper phase at the fastest tester clock (50 MHz) outlasts the amplifier's settling: OUT moves less than 2% of the RF's change between the reading window and the window before it | at most 2 | 0.59596 | % | ss_cold | 0.020893 | 0.59596 | met on the schematic | extracted |
+| Output headroom at zero RF over 30 fixed-seed mismatch samples, mean less 3 sigma (the project's row) | at least 120 | 188.39 | mV | ss_cold, 3sigma of 30 samples | 188.39 | 377.1 | met on the schematic | extracted |
+| Drawn core alone, extracted: differential filter output (FREP - FDET) over Vrms^2 at 30 mVrms, 2.4 GHz, zero subtracted, each filter loaded by the chopper switch and amplifier input resistor that follow it | at least 5 | 6.5102 | V^-1 | ff_hot | 6.5102 | 8.3911 | met | extracted |
+
+The crossings of the operating range (VDD 1.62 and 1.98 V at slow and cold, 1.62 V at fast and hot,
+passives high and low against each transistor corner) are run by `make crossings`, outside CI: every row
+held there (doc/design.md, Crossings of the operating range).
+
+## Drawn core
+
+![acardet_core, drawn in Magic from the kit's device generators](doc/acardet_core_layout.png)
+
+acardet_core (taps, detector, replica, filters and bias mirror, 122 x 85 um) is drawn by
+layout/acardet_core.tcl: the four diode units on a common centroid with dummies, Rf and Rb of both sides
+interdigitated in one array, the two filter capacitors mirrored, the mirror's detector and replica branches
+either side of its input device. The picture is `make layout-png` on the GDS of `make layout`.
 
 ## Required tools
 
@@ -71,11 +93,12 @@ On a fresh machine these two commands do all the set-up that each needs:
     make demo    # the main job: the whole chain (macro + sequencer) at typical, its figures printed
     make test    # the tests, as CI runs them (.ci/run installs the Debian packages first)
 
-`make demo` builds the sequencer (`make rtl`) and runs `signoff sim signoff/acardet.toml chain --corner tt`:
+`make demo` builds the sequencer (`make rtl`) and the drawn core (`make layout`), and runs `signoff sim signoff/acardet.toml chain --corner tt`:
 it prints gain_v2 (the tester's reading over 10 Vrms^2), reading_mv, t_wake_us and the project's
 sequencer rows; it takes about 6 minutes on one core. `make test` runs the measurement code's unit tests,
 the sequencer's Icarus bench, `signoff run` whole on every configuration in signoff/, and prints
-signoff/pending.
+signoff/pending. Magic must be on PATH for `make layout`. `make crossings` runs each block's shortest bench
+and the chain at the six crossings of signoff/crossings/corners.toml (about 40 core-minutes).
 
 ## Tester procedure
 
@@ -88,6 +111,7 @@ signoff/pending.
 ## Layout of the repository
 
 cells/ (one SPICE block a file), benches/ (ngspice decks; measure.py, the measurement code), rtl/
-(sequencer), tests/ (unit tests, the sequencer's bench, planted faults), signoff/ (configuration, limits
-copy, pending), doc/ (design.md, failures.md, review.md). The real-number model (model/) and the drawn core
-(layout/) are not built yet: see signoff/pending.
+(sequencer), layout/ (the Magic Tcl script of the core and its picture's script), tests/ (unit tests, the
+sequencer's bench, planted faults), signoff/ (configurations, limits copies, pending; crossings/, the
+configurations that CI does not run), doc/ (design.md, failures.md, design_review.rst). The real-number
+model (model/) is not built yet: see signoff/pending.

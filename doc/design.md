@@ -59,8 +59,11 @@ R1 = 500 kOhm, R2 = 5 MOhm (res_high_po 0.35 um). Rs = rd + Rf + Ron = 41 + 61 +
 and 0.81 at ff_hot, the same on both inputs (the chopper does not average it).
 
 Gain by hand: tt 9.07 x 0.83 = 7.5 V^-1; ff_hot 7.92 x (0.94/0.95)^2 x 0.81 = 6.3 V^-1 (limit 5).
-The chain bench at tt (schematic, clean-clone CI run of 2026-12-23) gave 7.27 V^-1 (6.08 at ff_hot,
-7.88 at ss_cold), 3% under the hand figure at tt: the chopper and op-amp gain errors count against the row.
+The chain bench (extracted, converged solver settings, clean-clone CI run of 2026-12-24) gave 7.68 V^-1
+at tt, 6.49 at ff_hot and 8.34 at ss_cold. The first cut's run of 2026-12-23 (schematic, unconverged
+settings) gave 7.27, 6.08 and 7.88; design review V3 explains the difference. The extracted core alone
+(bench core, same run) gave 7.70, 6.51 and 8.39 V^-1: the chopper and the amplifier's gain error cost
+0.3 to 0.6% against the core's own figure.
 
 ## Bias mirror (cells/mirror.spice)
 
@@ -286,15 +289,17 @@ and noise took 3 s together at tt, and headroom about 2 s a sample (its 90 runs 
 estimate leaves out DRC, LVS and extraction of the drawn core, the planted layout fault's rebuild, the unit
 tests and the Icarus bench, which were not timed here. With the longest run at 6.2 minutes, the benches need
 about 12 minutes of 8 cores when packed well, and the target of 150 core-minutes and 30 minutes on 8 cores
-holds by estimate. CI prints its CPU total at the end of each run, which is the measurement that this
-estimate awaits.
+holds by estimate. CI prints its CPU total at the end of each run. The clean-clone run of 2026-12-24 (.ci/run, 8 cores,
+empty HOME) took 102.8 core-minutes and 17.8 minutes in all, including the unit tests, the Icarus bench,
+the drawn core's build, DRC, LVS and extraction, both configurations and both planted faults. Its longest
+stretch was the squarelaw bench's eighth mismatch sample running alone at the end.
 
 ## Crossings of the operating range
 
 Each block's shortest bench ran once at the crossings that the ranges allow, beside the three corners of CI
 (`make crossings`, configurations signoff/crossings/, corners in signoff/crossings/corners.toml, 2026-12-24,
 drawn core extracted, chopper and amplifier schematic). The chopper and the sequencer have no bench shorter
-than the chain, so the chain ran there too (`signoff sim signoff/crossings/acardet_crossings.toml chain`).
+than the chain, so the chain runs there too.
 Every row held at every crossing, so no block needed mending and no new row was added.
 
 | corner | process, VDD, T, passives | core_gain | gain (chain) | wake-up | phase drift | headroom, mean - 3 sigma (30 samples) | phase margin | IL active, powered down | idd active, powered down |
