@@ -1,28 +1,6 @@
-* seq_harness: the sequencer acardet_seq (rtl/acardet_seq.sv) inside an ngspice deck.
-*
-* The RTL runs under Icarus as an XSPICE d_cosim (ngspice 45, simulation "ivlng") on the file
-* that `make rtl` builds: build/rtl/acardet_seq.vvp (defaults SETTLE 600, PHASE 180 cycles).
-*
-*   .include benches/seq_harness.inc
-*   Xseq VDD VSS CLK RSTN EN PD_N READY CHOP seq_harness
-*
-* Needs .param vdd in the deck (sign-off supplies it at each corner): the bridges' levels are
-* fixed numbers, so they are taken from vdd rather than from the VDD node. VDD is a port for
-* the interface only; the harness draws no current from any supply.
-*
-* Inputs CLK_IN RSTN_IN EN_IN are analog nodes that the bench drives through its own source
-* impedance with real edges; the input bridges read them against VSS at vdd/2 and load them
-* with nothing. Outputs PD_N READY CHOP leave through 0.5 ns output edges and 200 Ohm (the
-* output resistance of a small standard-cell buffer), so the load (the macro's gate drivers
-* and the net) sets a real edge, 0.4 to 0.7 ns from 50 fF to 1 pF; never an ideal source on a gate.
-* The vector order matches the module's ports: [clk rst_n en] -> [pd_n ready chop].
-* Every XSPICE delay is set here (their default is 1 ns).
-*
-* Start from a clear (rst_n or en low at the start, the tester's power-down): the RTL's
-* flip-flops are unknown until then, and ready never rises without one. The outputs reach a
-* driven level about 0.4 ns (input bridge, flip-flop, half the output edge) after the clock
-* edge that moves them; ready rises at the (SETTLE + 2)-th clock edge after en rises, and
-* chop first rises PHASE edges later.
+* The bridges take their levels from .param vdd, which signoff sets at each corner. Every XSPICE
+* delay is set here, since their default is 1 ns. A deck must start from a clear (rst_n or en low):
+* the RTL's flip-flops are unknown until then, and ready never rises without one.
 
 .subckt seq_harness VDD VSS CLK_IN RSTN_IN EN_IN PD_N READY CHOP
 
