@@ -134,3 +134,21 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Cause: the computed times that Vfghz and the carrier gates share; the same times written as plain numbers
   ran through. The mechanism inside ngspice was not traced.
 - Fix: plain numbers for the state times in benches/flatness.sp and benches/squarelaw.sp.
+
+## Core bench: a fixed termination loaded the filters
+- Failed: the first core bench ended each amplifier input resistor on a fixed 0.46 V source; at ff, 85 C
+  and 1.62 V the filter sat near 0.51 V and 95 nA of the detector's 1 uA left through R1, where the
+  macro's virtual short draws about 10 nA (`signoff sim` of the core bench at ff_hot_lv, schematic).
+- Cause: the filters' DC level moves over the corners, and a fixed source does not follow it as the
+  op-amp's inputs do.
+- Fix: both resistors end on one node held at its own operating point by a 10 nF capacitor (2.5 ms
+  against a 7 us run), which behaves as the virtual short with no DC current.
+
+## Planted circuit fault: a patch to a drawn cell stops reaching the benches
+- Failed: the fault that put the mirror's park device on the wrong rail patched cells/mirror.spice, but
+  once acardet_core has its layout key the macro's benches simulate the extracted core, so the patch
+  would no longer change what the current bench simulates.
+- Cause: a schematic patch reaches only the cells that are still simulated from their schematic.
+- Fix: the same slip planted in the op-amp's park device for PB (tests/faults/opamp_park_rail.patch),
+  which is still a schematic: powered down it draws 11.6 uA at tt and 133 uA at ff_hot (limit 1 uA;
+  `signoff sim` of the current bench on a patched copy, core extracted, 2026-12-24).
