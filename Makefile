@@ -5,10 +5,14 @@
 #                  configuration in signoff/, and the pending list
 #   make rtl       compile the sequencer for d_cosim (Icarus): build/rtl/acardet_seq.vvp
 #   make test-rtl  the sequencer's self-checking Icarus bench
+#   make rtl-bench both Icarus benches (the sequencer alone, and with the real-number model), summed as
+#                  signoff's rtl bench reads them
 #   make unit      the tests of the project's measurement code (benches/measure.py)
 #   make crossings each block's shortest bench at the crossings of the operating range (not in CI)
 #   make layout    draw the core with Magic: build/layout/acardet_core.gds
 #   make layout-png  the picture of the drawn core, doc/acardet_core_layout.png
+#   make flow      the sequencer through the stock OpenROAD flow (sky130hd), work in build/flow
+#   make clip      the model against the transistors at 100 mVrms, and the highest unclipped level (not in CI)
 #   make clean     remove build/
 
 IVERILOG ?= iverilog
@@ -20,7 +24,7 @@ SIGNOFF  ?= signoff
 BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl demo test unit test-rtl signoff crossings layout layout-png clean
+.PHONY: all rtl demo test unit test-rtl rtl-bench signoff crossings layout layout-png flow clip clean
 
 all: rtl
 
@@ -40,6 +44,9 @@ test-rtl: $(BUILD)/rtl/tb_acardet_seq.vvp
 
 unit:
 	$(PYTHON) tests/run_tests.py
+
+rtl-bench:
+	$(PYTHON) benches/rtl.py
 
 demo: rtl layout
 	$(SIGNOFF) sim signoff/acardet.toml chain --corner tt --out $(BUILD)/demo
@@ -72,6 +79,13 @@ $(BUILD)/layout/acardet_core.gds: layout/acardet_core.tcl
 
 layout-png: $(BUILD)/layout/acardet_core.gds
 	$(PYTHON_EXE) layout/plot_core.py $< doc/acardet_core_layout.png
+
+flow:
+	bash flow/run.sh
+
+# The figures land in build/clip/spec/table.md and in each corner's command.log.
+clip: layout
+	$(SIGNOFF) sim signoff/clip/acardet_clip.toml clip --corner tt,ss_cold,ff_hot --out $(BUILD)/clip
 
 $(BUILD)/rtl:
 	mkdir -p $@

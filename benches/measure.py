@@ -1,15 +1,4 @@
 #!/usr/bin/env python3
-"""ACARDET bench measurements: the tester's reading, conversion gain, wake-up time, flatness, square-law
-error and supply current, taken from the waveforms that a bench deck writes with wrdata.
-
-A deck writes one file, BENCH.dat, in its run folder ($SIGNOFF_DIR): a header of vector names and one row a
-time point on a uniform grid (ngspice's linearize; wr_singlescale, wr_vecnames). The phases are found from the
-recorded CHOP pin, the RF state from the bench's level (mVrms) and frequency (GHz) nodes, so the schedule is
-read from the run itself and never kept twice.
-
-Usage: python3 benches/measure.py BENCH [FILE]. Prints 'name = number' lines; exits non-zero (printing a line
-that starts with 'Error:') when the data are missing, garbled or undecided, or a reading is not positive.
-"""
 import math
 import os
 import sys

@@ -1,5 +1,4 @@
 #!/usr/bin/env python3
-"""Runs the unit tests under tests/ (test_*.py) and closes with the line 'N passed, M failed'."""
 import os
 import sys
 import unittest

@@ -1,6 +1,3 @@
-"""Tests of benches/measure.py: known answers tight enough to catch a factor of 2 or a swapped sign or edge,
-unequal values in both orders wherever it picks a worst, and missing or garbled input, which must fail.
-The waveforms are written here, in a temporary folder, in the form that the decks' wrdata gives."""
 import math
 import os
 import sys

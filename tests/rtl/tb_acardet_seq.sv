@@ -1,16 +1,3 @@
-// Self-checking Icarus bench of the sequencer acardet_seq alone.
-//
-// Three copies share one stimulus: A (SETTLE 7, PHASE 3), B (SETTLE 3, PHASE 9, so that the
-// phase count sets the counter width) and D (the defaults, 600 and 180). Unequal counts in
-// both orders catch swapped parameters. The clock is 50 MHz (20 ns), the fastest the flow
-// allows. Outputs are sampled 1 ns after each rising edge, and stimulus moves 5 ns after
-// a rising edge, so no sample races an edge.
-//
-// Every case passes or fails as a whole. The closing line is "N passed, M failed"; before it
-// the bench prints "failures = M" and "reset_unknown = K", K being the samples after the
-// first reset at which any output of any copy was x or z (checked with ===). Any failure
-// ends the run through $fatal, so the exit status is non-zero.
-
 `timescale 1ns/1ps
 
 module tb_acardet_seq;
@@ -29,7 +16,7 @@ module tb_acardet_seq;
         return (k == 0) ? PH_A : (k == 1) ? PH_B : PH_D;
     endfunction
 
-    // Inputs start unknown, as at power-up: the reset must make every output known.
+    // inputs start unknown, as at power-up
     logic clk;
     logic rst_n;
     logic en;
@@ -44,7 +31,9 @@ module tb_acardet_seq;
     acardet_seq dut_d (
         .clk(clk), .rst_n(rst_n), .en(en), .pd_n(o[2][2]), .ready(o[2][1]), .chop(o[2][0]));
 
-    // Clock: toggles every TCLK/2 while clk_on; stopped, it rests low.
+    // clock, resting low while stopped
+    // Outputs are sampled 1 ns after a rising edge and stimulus moves 5 ns after it, so no sample
+    // races an edge.
     initial begin
         clk = 1'b0;
         clk_on = 1'b0;
@@ -65,7 +54,7 @@ module tb_acardet_seq;
         clk_on = 1'b1;
     endtask
 
-    // Bookkeeping: a case fails if any of its expectations fails.
+    // bookkeeping
     int n_pass = 0;
     int n_fail = 0;
     int n_unknown = 0;
@@ -90,7 +79,7 @@ module tb_acardet_seq;
 
     task automatic expect_true(input bit cond, input string what);
         if (!cond) begin
-            if (!bad) $display("  at %0t ns: %s", $realtime, what);
+            if (!bad) $display("  at %.1f ns: %s", $realtime, what);
             bad = 1'b1;
         end
     endtask
@@ -99,7 +88,7 @@ module tb_acardet_seq;
         return (v ^ v) === 3'b000;
     endfunction
 
-    // Unknown outputs after the first reset are counted at every sample.
+    // unknown outputs from the first reset on
     task automatic sample_unknowns();
         if (reset_seen)
             for (int k = 0; k < NDUT; k++)
@@ -109,14 +98,14 @@ module tb_acardet_seq;
                 end
     endtask
 
-    // Every copy is in power-down: pd_n, ready and chop all 0.
+    // every copy in power-down
     task automatic expect_all_off(input string what);
         sample_unknowns();
         for (int k = 0; k < NDUT; k++)
             expect_true(o[k] === 3'b000, $sformatf("%s: copy %0d outputs %b, not 000", what, k, o[k]));
     endtask
 
-    // Expected outputs n rising edges after the clear was released with en high.
+    // expected outputs n edges after the clear's release with en high
     function automatic logic [2:0] expected(input int k, input int n);
         logic r, c;
         r = (n >= set_of(k) + 2);
@@ -124,7 +113,7 @@ module tb_acardet_seq;
         return {1'b1, r, c};
     endfunction
 
-    // Run nmax edges after the clear's release (clock running), checking every copy at each.
+    // nmax edges from the clear's release, every copy checked at each
     task automatic run_check(input int nmax, input string what);
         for (int n = 1; n <= nmax; n++) begin
             @(posedge clk);
@@ -136,11 +125,11 @@ module tb_acardet_seq;
         end
     endtask
 
-    // Edges until every copy is ready and in phase chop = 1 (clock running, en high).
+    // edges until every copy is ready with chop = 1
     localparam int N_CHOP1 = SET_D + 2 + 3 * PH_D + 10;  // D: third phase, chop = 1
 
     initial begin
-        // ---- reset from power-up unknowns, clock stopped -----------------------------------
+        // reset from power-up unknowns, clock stopped
         begin_case("reset from unknown inputs, clock stopped: every output known and 0");
         #3 rst_n = 1'b0;  // en still unknown
         reset_seen = 1'b1;
@@ -153,7 +142,7 @@ module tb_acardet_seq;
         #1 expect_all_off("rst_n released, en low");
         end_case();
 
-        // ---- en low, clock stopped, then running -------------------------------------------
+        // en low, clock stopped, then running
         begin_case("en low, clock stopped: every output 0 and stays 0");
         for (int i = 0; i < 50; i++) begin
             #100 expect_all_off("en low, clock stopped");
@@ -168,7 +157,7 @@ module tb_acardet_seq;
         end
         end_case();
 
-        // ---- en rises: ready after SETTLE + 2 edges, chop period 2 PHASE ----------------
+        // en rises: ready after SETTLE + 2 edges, chop period 2 PHASE
         begin_case("ready rises exactly SETTLE + 2 edges after en; chop 0 then period 2 PHASE");
         @(posedge clk);
         #5 en = 1'b1;
@@ -177,7 +166,7 @@ module tb_acardet_seq;
         run_check(N_CHOP1, "count from en");
         end_case();
 
-        // ---- en dropped while ready and chop are high, clock running -------------------
+        // en dropped while ready and chop are high, clock running
         begin_case("en dropped while ready: ready and chop clear at once (clock running)");
         expect_true(o[0] === 3'b111 && o[2] === 3'b111, "chop not high before the drop");
         #4 en = 1'b0;  // 5 ns after the edge
@@ -185,7 +174,7 @@ module tb_acardet_seq;
         #8 expect_all_off("9 ns after en fell, before any edge");
         end_case();
 
-        // ---- en dropped while ready, clock stopped ---------------------------------------
+        // en dropped while ready, clock stopped
         begin_case("en dropped while ready: ready and chop clear at once (clock stopped)");
         @(posedge clk);
         #5 en = 1'b1;
@@ -199,7 +188,7 @@ module tb_acardet_seq;
         end
         end_case();
 
-        // ---- pd_n follows en with the clock stopped --------------------------------------
+        // pd_n follows en with the clock stopped
         begin_case("pd_n follows en at once with the clock stopped; no count without a clock");
         #5 en = 1'b1;
         #1 for (int k = 0; k < NDUT; k++)
@@ -210,7 +199,7 @@ module tb_acardet_seq;
         run_check(SET_D + 4, "count from the clock's restart");
         end_case();
 
-        // ---- half-clock en low pulse while counting and while ready ---------------------
+        // half-clock en low pulse while counting and while ready
         begin_case("half-clock en low pulse while counting restarts the count");
         @(posedge clk);
         #5 en = 1'b0;
@@ -232,7 +221,7 @@ module tb_acardet_seq;
         run_check(SET_D + 4, "count from the pulse's end");
         end_case();
 
-        // ---- half-clock en high pulse from power-down -----------------------------------
+        // half-clock en high pulse from power-down
         begin_case("half-clock en high pulse over a clock edge never raises ready");
         @(posedge clk);
         #5 en = 1'b0;
@@ -248,7 +237,7 @@ module tb_acardet_seq;
         end
         end_case();
 
-        // ---- reset with the clock running -----------------------------------------------
+        // reset with the clock running
         begin_case("reset clears every output with the clock running; count restarts");
         @(posedge clk);
         #5 en = 1'b1;
@@ -263,7 +252,7 @@ module tb_acardet_seq;
         run_check(SET_D + 4, "count from reset's release");
         end_case();
 
-        // ---- reset with the clock stopped -----------------------------------------------
+        // reset with the clock stopped
         begin_case("reset clears every output with the clock stopped");
         run_check_tail();
         stop_clock();
@@ -284,7 +273,7 @@ module tb_acardet_seq;
         $finish(0);
     end
 
-    // From a count of SET_D + 4 edges (every copy ready), run on to D's chop = 1 phase.
+    // from edge SET_D + 4, every copy ready, on to D's chop = 1 phase
     task automatic run_check_tail();
         for (int n = SET_D + 5; n <= N_CHOP1; n++) begin
             @(posedge clk);

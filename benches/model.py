@@ -1,0 +1,208 @@
+#!/usr/bin/env python3
+import math
+import os
+import re
+import subprocess
+import sys
+
+from measure import MeasureError, edges, read_table, sample, short_phases, state_reading
+
+K_OVER_Q = 1.380649e-23 / 1.602176634e-19
+VRMS = 0.030  # the core's shift is taken here, and the model row compares here
+VREF = 0.36  # as bench_env.inc sets it
+BEND = 0.020  # the amplifier leaves its linear range within this of each clip level
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+
+# decks and what each includes ahead of its body, besides the corner's header and netlist
+DECKS = {
+    "core": ("benches/model_core.sp", ["benches/bench_env.inc"]),
+    "amp": ("benches/model_amp.sp", ["cells/amp.spice", "benches/bench_env.inc"]),
+    "ref": ("benches/model_ref.sp", ["cells/acardet.spice", "cells/amp.spice", "benches/bench_env.inc",
+                                     "benches/short_phase.inc"]),
+}
+SOURCES = ["benches/model_tester.sv", "model/acardet_model.sv", "rtl/acardet_seq.sv"]
+
+
+def figures(text, names):
+    """{name: value} of the 'name = number' lines; every name asked for must be there and finite."""
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            try:
+                found[match.group(1).lower()] = float(match.group(2))
+            except ValueError:
+                continue
+    missing = [name for name in names if name not in found or not math.isfinite(found[name])]
+    if missing:
+        raise MeasureError(f"no figure {', '.join(missing)}")
+    return found
+
+
+def ln_bessel_i0(x):
+    if x > 30:
+        return x - 0.5 * math.log(2 * math.pi * x) + math.log(1 + 1 / (8 * x) + 9 / (128 * x * x))
+    term = total = 1.0
+    for k in range(1, 120):
+        term *= (x / 2) ** 2 / k ** 2
+        total += term
+    return math.log(total)
+
+
+def slope_factor(nvt, temp_c):
+    return nvt / (K_OVER_Q * (temp_c + 273.15))
+
+
+def loading(shift, nvt, alpha, vrms):
+    """R1/(R1 + Rs) from the loaded shift against the open-circuit one, n Vt ln I0(alpha sqrt(2) Vrms / n Vt)."""
+    if not (shift > 0 and nvt > 0 and alpha > 0):
+        raise MeasureError(f"shift {shift:.4g} V, n Vt {nvt:.4g} V and alpha {alpha:.4g} must be positive")
+    return shift / (nvt * ln_bessel_i0(alpha * math.sqrt(2) * vrms / nvt))
+
+
+def wake_constants(time, values, t_pd, final):
+    """Level at power-down, bias delay, slew and time constant of a filter recharging toward final."""
+    start = sample(time, values, t_pd)
+    swing = final - start
+    if not swing > 10e-3:
+        raise MeasureError(f"the filter recharges by {swing * 1e3:.3g} mV, too little to time")
+    rising = [t for t, up in edges(time, values, start + 0.2 * swing) if up and t > t_pd]
+    middle = [t for t, up in edges(time, values, start + 0.6 * swing) if up and t > t_pd]
+    if not rising or not middle:
+        raise MeasureError("the filter never recharges to 60% of its swing")
+    slew = 0.4 * swing / (middle[0] - rising[0])
+    t_bias = max(0.0, rising[0] - t_pd - 0.2 * swing / slew)
+    outside = {band: [t for t, v in zip(time, values) if abs(v - final) > band] for band in (10e-3, 1e-3)}
+    if not outside[1e-3] or outside[1e-3][-1] >= time[-1]:
+        raise MeasureError("the filter does not settle within 1 mV of its level")
+    tau = (outside[1e-3][-1] - outside[10e-3][-1]) / math.log(10)
+    if not tau > 0:
+        raise MeasureError("no time constant in the filter's tail")
+    return start, t_bias, slew, tau
+
+
+def model_error(model, transistors):
+    """Distance of the model's reading from the transistors', in % of the transistors'."""
+    if transistors == 0:
+        raise MeasureError("the transistors' reading is zero")
+    return abs(model - transistors) / abs(transistors) * 100
+
+
+def unclipped_level(parameters, vref=VREF, bend=BEND):
+    """Highest line voltage at which OUT stays a bend away from both clip levels in either phase."""
+    def shift(vrms):
+        nvt = parameters["N_SLOPE"] * K_OVER_Q * (parameters["TEMP_C"] + 273.15)
+        return parameters["LOADING"] * nvt * ln_bessel_i0(parameters["ALPHA"] * math.sqrt(2) * vrms / nvt)
+
+    centre = vref + parameters["OFFSET"]
+    room = min(parameters["OUT_MAX"] - bend - centre, centre - parameters["OUT_MIN"] - bend)
+    if not room > 0:
+        raise MeasureError("OUT at zero RF already lies within the bend of a clip level")
+    low, high = 0.0, 1.0
+    if parameters["GAIN"] * shift(high) <= room:
+        raise MeasureError("no clipping below 1 Vrms: the swing or the gain is wrong")
+    for _ in range(60):
+        middle = (low + high) / 2
+        low, high = (middle, high) if parameters["GAIN"] * shift(middle) <= room else (low, middle)
+    return low
+
+
+def run_deck(name, env, parameters=None):
+    body_path, includes = DECKS[name]
+    with open(body_path) as handle:
+        title, body = handle.read().split("\n", 1)
+    lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += [f".include {os.path.abspath(path)}" for path in includes]
+    lines += [f".param {key}={value!r}" for key, value in (parameters or {}).items()]
+    deck = os.path.join(env["SIGNOFF_DIR"], f"model_{name}.sp")
+    with open(deck, "w") as handle:
+        handle.write("\n".join(lines) + "\n" + body)
+    result = subprocess.run(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
+    text = result.stdout + result.stderr
+    with open(deck[:-3] + ".log", "w") as handle:
+        handle.write(text)
+    errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
+    if result.returncode != 0 or errors:
+        raise MeasureError(f"ngspice failed on {os.path.basename(deck)}: {(errors or ['exit ' + str(result.returncode)])[0]}")
+    return text
+
+
+def run_model(env, parameters):
+    folder = env["SIGNOFF_DIR"]
+    binary = os.path.join(folder, "model_tester.vvp")
+    command = ["iverilog", "-g2012", "-o", binary]
+    command += [f"-Pmodel_tester.{key}={value!r}" for key, value in parameters.items()]
+    command += [os.path.abspath(path) for path in SOURCES]
+    for step in (command, ["vvp", "-n", binary]):
+        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        if result.returncode != 0 or "Error" in result.stdout:
+            raise MeasureError(f"{step[0]} failed: {(result.stdout + result.stderr).strip()[:300]}")
+    return figures(result.stdout, ["reading_mv", "gain_v2", "t_wake_us"])
+
+
+def main(argv):
+    if len(argv) == 3 and argv[1] == "--level":
+        level = float(argv[2]) * 1e-3
+    elif len(argv) == 1:
+        level = VRMS
+    else:
+        print("Error: usage: model.py [--level MVRMS]")
+        return 2
+    env = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")}
+    if not all(env.values()):
+        print("Error: model: run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP")
+        return 2
+    try:
+        temp_c = float(env["SIGNOFF_TEMP"])
+
+        # the core: level, n Vt, tap divider, shift at 30 mVrms, wake-up
+        core = figures(run_deck("core", env), ["v_fdet", "v_frep", "nvt_mv", "alpha", "shift_mv"])
+        nvt, alpha, shift = core["nvt_mv"] * 1e-3, core["alpha"], core["shift_mv"] * 1e-3
+        wake = read_table(os.path.join(env["SIGNOFF_DIR"], "core_wake.dat"))
+        pd_n = [t for t, up in edges(wake["time"], wake["pd_n"], max(wake["pd_n"]) / 2) if up]
+        if not pd_n:
+            raise MeasureError("PD_N never rises in the wake-up run")
+        constants = [wake_constants(wake["time"], wake[node], pd_n[0], core[f"v_{node}"]) for node in ("fdet", "frep")]
+        v_off, t_bias, slew, tau_filter = (sum(values) / 2 for values in zip(*constants))
+
+        # the amplifier at the filters' level
+        v_filter = (core["v_fdet"] + core["v_frep"]) / 2
+        amp = figures(run_deck("amp", env, {"vfilter": v_filter}),
+                      ["gain_ina", "gain_inb", "offset_mv", "tau_amp_ns", "out_max", "out_min", "idd_on_ua", "idd_off_ua"])
+
+        parameters = {
+            "TEMP_C": temp_c, "N_SLOPE": slope_factor(nvt, temp_c), "ALPHA": alpha,
+            "LOADING": loading(shift, nvt, alpha, VRMS), "GAIN": (amp["gain_ina"] - amp["gain_inb"]) / 2,
+            "OFFSET": amp["offset_mv"] * 1e-3, "V_FILTER": v_filter, "OUT_MAX": amp["out_max"],
+            "OUT_MIN": amp["out_min"], "V_OFF": v_off, "T_BIAS": t_bias, "SLEW_FILTER": slew, "TAU_FILTER": tau_filter,
+            "TAU_AMP": amp["tau_amp_ns"] * 1e-9, "IDD_ON": amp["idd_on_ua"] * 1e-6,
+            "IDD_OFF": max(amp["idd_off_ua"], 0.0) * 1e-6, "VRMS": level,
+        }
+        model = run_model(env, parameters)
+
+        # the transistors' reading, by the same half-difference with the zero subtracted
+        run_deck("ref", env, {"vrms_mv": level * 1e3})
+        found = short_phases(read_table(os.path.join(env["SIGNOFF_DIR"], "model_ref.dat")))
+        reference = state_reading(found, round(level * 1e3, 3), 2.4, (0, 2.4)) * 1e3
+        unclipped = unclipped_level(parameters)
+    except (MeasureError, OSError) as error:
+        print(f"Error: model: {error}")
+        return 1
+
+    for name, value in parameters.items():
+        print(f"{name.lower()} = {value:.6g}")
+    print(f"reading_model_mv = {model['reading_mv']:.6g}")
+    print(f"reading_transistors_mv = {reference:.6g}")
+    print(f"gain_v2 = {model['gain_v2']:.6g}")
+    print(f"t_wake_us = {model['t_wake_us']:.6g}")
+    print(f"unclipped_mv = {unclipped * 1e3:.6g}")
+    try:
+        print(f"model_err_pct = {model_error(model['reading_mv'], reference):.6g}")
+    except MeasureError as error:
+        print(f"Error: model: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

@@ -1,0 +1,86 @@
+ACARDET model parameters: the core alone, loaded as in the macro
+.param vrms_mv=30 frf_ghz=2.4 t_state=3.5u t_pd=0.2u t_wake=6u
+.csparam vrms_mv={vrms_mv}
+.csparam frf_hz={frf_ghz*1e9}
+.csparam t_state={t_state}
+.csparam t_stop={2*t_state}
+.csparam t_step={0.05/(frf_ghz*1e9)}
+.csparam t_pd={t_pd}
+.csparam t_wake={t_wake}
+.csparam vdd_v={vdd}
+
+* rf line, with a 0 V source that carries the AC stimulus
+Vlvl lvl 0 PWL(0 0 1 0)
+Vfghz fghz 0 {frf_ghz}
+Brf emf_rf 0 V = 2*sqrt(2)*1e-3*v(lvl)*sin(2*pi*1e9*v(fghz)*time)
+Vac emf emf_rf DC 0 AC 1
+Rsrc emf rf 50
+Rline rf 0 50
+
+* chopper switches in phase 0, amplifier input resistors and the op-amp's bias diode
+* Cvg holds the inputs' virtual short at its operating point during the RF run. It is made small for the
+* wake-up, which starts from power-down, so that R1 does not load the filters toward VSS.
+Vpd pd_src 0 PWL(0 {vdd} 1 {vdd})
+Rpd pd_src pd_n 200
+Vg1 g1 0 0
+XS1 ina pd_n frep 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS2 inb pd_n fdet 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS3 ina g1 fdet 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XS4 inb g1 frep 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XR1P ina vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
+XR1N inb vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
+Cvg vg 0 10n
+XMB1 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+Xdut vdd 0 rf ibias pd_n fdet frep ib_amp acardet_core
+
+.options reltol=1e-5 vntol=1e-10 abstol=1e-15
+.control
+set num_threads=1
+
+* filter level and detector-replica mismatch
+op
+let v_fdet = v(fdet)
+let v_frep = v(frep)
+echo "v_fdet = $&v_fdet"
+echo "v_frep = $&v_frep"
+
+* n Vt from the filters' level against the bias current, 0.9 to 1.1 uA
+dc Iref 0.9u 1.1u 0.2u
+let slope_det = (v(fdet)[1] - v(fdet)[0])/ln(1.1/0.9)
+let slope_rep = (v(frep)[1] - v(frep)[0])/ln(1.1/0.9)
+let nvt_mv = 1e3*(slope_det + slope_rep)/2
+echo "nvt_mv = $&nvt_mv"
+
+* tap divider at the RF frequency
+ac lin 1 $&frf_hz $&frf_hz
+let alpha = mag(v(xdut.det))/mag(v(rf))
+echo "alpha = $&alpha"
+
+* wake-up from power-down, no RF
+alter cvg = 1f
+let t_rise = t_pd + 0.5n
+alter @vpd[pwl] = [ 0 0 $&t_pd 0 $&t_rise $&vdd_v ]
+tran 5n $&t_wake 0 5n
+linearize fdet frep pd_n
+set wr_singlescale
+set wr_vecnames
+wrdata core_wake.dat fdet frep pd_n
+
+* rectified shift at 30 mVrms: RF on, then at zero amplitude with the same step
+alter cvg = 10n
+alter @vpd[pwl] = [ 0 $&vdd_v 1 $&vdd_v ]
+let t_off = t_state + 1n
+alter @vlvl[pwl] = [ 0 $&vrms_mv $&t_state $&vrms_mv $&t_off 0 ]
+save fdet frep
+tran $&t_step $&t_stop 0 $&t_step
+let vdiff = v(frep) - v(fdet)
+let t_on0 = t_state - 1u
+let t_off0 = t_stop - 1u
+meas tran diff_on avg vdiff from=$&t_on0 to=$&t_state
+meas tran diff_off avg vdiff from=$&t_off0 to=$&t_stop
+let shift_mv = 1e3*(diff_on - diff_off)
+echo "shift_mv = $&shift_mv"
+.endc
+.end

@@ -1,0 +1,115 @@
+`timescale 1ns/1ps
+
+module acardet_model #(
+    parameter real TEMP_C       = 27.0,
+    parameter real N_SLOPE      = 1.3,      // subthreshold slope factor of the diode
+    parameter real ALPHA        = 0.9,      // tap divider Ccp/(Ccp + Cdet)
+    parameter real LOADING      = 0.85,     // R1/(R1 + Rs), Rs = rd + Rf + Ron
+    parameter real GAIN         = 10.0,     // closed-loop gain from ideal sources, R2/R1
+    parameter real OFFSET       = 0.0,      // OUT - VREF with equal inputs, V
+    parameter real MISMATCH     = 0.0,      // FREP - FDET at zero RF, V
+    parameter real V_FILTER     = 0.45,     // filter level at zero RF, V
+    parameter real OUT_MAX      = 0.70,     // ceiling of the loaded amplifier, V
+    parameter real OUT_MIN      = 0.02,     // floor of the loaded amplifier, V
+    parameter real V_OFF        = 0.1,      // filter level held by leakage in power-down, V
+    parameter real T_BIAS       = 0.3e-6,   // bias start after PD_N rises, s
+    parameter real SLEW_FILTER  = 0.33e6,   // filter recharge, IB/Cf, V/s
+    parameter real TAU_FILTER   = 0.31e-6,  // (rd + Rf) Cf, s
+    parameter real TAU_AMP      = 0.16e-6,  // closed-loop time constant, s
+    parameter real TAU_LOAD     = 0.1e-6,   // 10 kOhm and 10 pF with the amplifier off, s
+    parameter real IDD_ON       = 90e-6,    // A
+    parameter real IDD_OFF      = 1e-9,     // A
+    parameter real STEP         = 10e-9     // update interval, s
+) (
+    input  logic pd_n,
+    input  logic chop,
+    input  real  rf_vrms,   // line voltage at the tap, V
+    input  real  vref,
+    output real  out,
+    output real  idd
+);
+
+    localparam real K_BOLTZMANN = 1.380649e-23;
+    localparam real Q_ELECTRON  = 1.602176634e-19;
+
+    // thermal voltage and the diode's n Vt
+    function automatic real n_vt(input real temp_c);
+        return N_SLOPE * K_BOLTZMANN * (temp_c + 273.15) / Q_ELECTRON;
+    endfunction
+
+    // ln I0(x): power series, or the asymptotic form where the series would need many terms
+    function automatic real ln_bessel_i0(input real x);
+        real term, sum;
+        if (x > 30.0)
+            return x - 0.5 * $ln(2.0 * 3.141592653589793 * x) + $ln(1.0 + 1.0 / (8.0 * x) + 9.0 / (128.0 * x * x));
+        term = 1.0;
+        sum  = 1.0;
+        for (int k = 1; k < 120; k++) begin
+            term = term * (x / 2.0) * (x / 2.0) / (k * k);
+            sum  = sum + term;
+        end
+        return $ln(sum);
+    endfunction
+
+    // the detector's rectified shift at the filter output, loaded: RF lowers FDET by this much
+    function automatic real shift(input real vrms, input real temp_c);
+        real nvt;
+        nvt = n_vt(temp_c);
+        return LOADING * nvt * ln_bessel_i0(ALPHA * $sqrt(2.0) * vrms / nvt);
+    endfunction
+
+    // conversion gain at small signal, reading over 10 Vrms^2
+    function automatic real small_signal_gain(input real temp_c);
+        return GAIN / 10.0 * LOADING * ALPHA * ALPHA / (2.0 * n_vt(temp_c));
+    endfunction
+
+    function automatic real clamp(input real value, input real low, input real high);
+        return (value < low) ? low : (value > high) ? high : value;
+    endfunction
+
+    // a first-order step toward target, limited to slew
+    function automatic real settle(input real value, input real target, input real tau, input real slew);
+        real step_value;
+        step_value = (target - value) * (1.0 - $exp(-STEP / tau));
+        return value + clamp(step_value, -slew * STEP, slew * STEP);
+    endfunction
+
+    real fdet, frep, ina, inb, out_target;
+    real t_on;
+
+    initial begin
+        fdet = V_OFF;
+        frep = V_OFF;
+        out  = 0.0;
+        t_on = 0.0;
+    end
+
+    always #(STEP * 1e9) begin
+        if (pd_n !== 1'b1) begin
+            // power-down: bias cut, chopper open, OUT discharged through its load
+            t_on = 0.0;
+            fdet = settle(fdet, V_OFF, TAU_FILTER, 1.0e12);
+            frep = settle(frep, V_OFF, TAU_FILTER, 1.0e12);
+            out  = settle(out, 0.0, TAU_LOAD, 1.0e12);
+        end else begin
+            t_on = t_on + STEP;
+            if (t_on > T_BIAS) begin
+                // filters
+                frep = settle(frep, V_FILTER + MISMATCH / 2.0, TAU_FILTER, SLEW_FILTER);
+                fdet = settle(fdet, V_FILTER - MISMATCH / 2.0 - shift(rf_vrms, TEMP_C), TAU_FILTER, SLEW_FILTER);
+
+                // chopper: phase 0 routes FREP to INA
+                ina = (chop === 1'b1) ? fdet : frep;
+                inb = (chop === 1'b1) ? frep : fdet;
+
+                // difference amplifier, clipped at the swing of the loaded op-amp
+                out_target = clamp(vref + OFFSET + GAIN * (ina - inb), OUT_MIN, OUT_MAX);
+                out = settle(out, out_target, TAU_AMP, 1.0e12);
+            end else begin
+                out = settle(out, 0.0, TAU_LOAD, 1.0e12);
+            end
+        end
+        idd = (pd_n === 1'b1) ? IDD_ON : IDD_OFF;
+    end
+
+endmodule

@@ -1,0 +1,135 @@
+import math
+import os
+import sys
+import unittest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import model  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+VT_27C = model.K_OVER_Q * 300.15
+
+
+def recharge(start, final, t_pd, t_bias, slew, tau, step=1e-9, stop=8e-6):
+    """A filter waking: level start until t_pd + t_bias, then slew, then an exponential of tau."""
+    time, values, value = [], [], start
+    for i in range(int(stop / step) + 1):
+        t = i * step
+        if t > t_pd + t_bias:
+            value += max(-slew * step, min(slew * step, (final - value) * (1 - math.exp(-step / tau))))
+        time.append(t)
+        values.append(value)
+    return time, values
+
+
+class Figures(unittest.TestCase):
+    def test_reads_named_numbers(self):
+        text = "Doing analysis\nalpha = 0.915\nnvt_mv = 39.6\nf3db   =  6.1e+05 from= 1 to= 2\n"
+        found = model.figures(text, ["alpha", "nvt_mv"])
+        self.assertEqual(found["alpha"], 0.915)
+        self.assertEqual(found["nvt_mv"], 39.6)
+
+    def test_missing_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            model.figures("alpha = 0.9\n", ["alpha", "shift_mv"])
+
+    def test_garbled_figure_fails(self):
+        with self.assertRaises(MeasureError):
+            model.figures("alpha = 0.9\nshift_mv = nan\n", ["alpha", "shift_mv"])
+        with self.assertRaises(MeasureError):
+            model.figures("alpha = 0.9\nshift_mv = 6.9mV\n", ["alpha", "shift_mv"])
+
+
+class Detector(unittest.TestCase):
+    def test_ln_bessel_i0_known_values(self):
+        self.assertAlmostEqual(model.ln_bessel_i0(1.0), math.log(1.2660658777520082), places=12)
+        self.assertAlmostEqual(model.ln_bessel_i0(20.0), math.log(4.355828255955353e7), places=9)
+        self.assertAlmostEqual(model.ln_bessel_i0(40.0), math.log(1.4894774793419899e16), places=5)
+        self.assertAlmostEqual(model.ln_bessel_i0(0.01), 0.01 ** 2 / 4, places=9)
+
+    def test_slope_factor(self):
+        self.assertAlmostEqual(model.slope_factor(1.5 * VT_27C, 27.0), 1.5, places=9)
+        self.assertAlmostEqual(model.slope_factor(1.5 * VT_27C, 85.0), 1.5 * 300.15 / 358.15, places=9)
+
+    def test_loading_known_answer(self):
+        nvt, alpha = 1.5 * VT_27C, 0.9
+        open_circuit = nvt * model.ln_bessel_i0(alpha * math.sqrt(2) * 0.03 / nvt)
+        self.assertAlmostEqual(model.loading(0.8 * open_circuit, nvt, alpha, 0.03), 0.8, places=9)
+        self.assertAlmostEqual(model.loading(1.6 * open_circuit, nvt, alpha, 0.03), 1.6, places=9)
+
+    def test_loading_of_a_negative_shift_fails(self):
+        with self.assertRaises(MeasureError):
+            model.loading(-6e-3, 0.04, 0.9, 0.03)
+
+
+class Wake(unittest.TestCase):
+    def test_known_constants(self):
+        time, values = recharge(0.11, 0.48, 0.2e-6, 0.05e-6, 0.3e6, 0.35e-6)
+        start, t_bias, slew, tau = model.wake_constants(time, values, 0.2e-6, 0.48)
+        self.assertAlmostEqual(start, 0.11, places=9)
+        self.assertAlmostEqual(slew / 0.3e6, 1.0, delta=0.03)
+        self.assertAlmostEqual(tau / 0.35e-6, 1.0, delta=0.03)
+        self.assertAlmostEqual(t_bias, 0.05e-6, delta=0.01e-6)
+
+    def test_slower_filter_reads_slower(self):
+        fast = model.wake_constants(*recharge(0.11, 0.48, 0.2e-6, 0.0, 0.3e6, 0.2e-6), 0.2e-6, 0.48)
+        slow = model.wake_constants(*recharge(0.11, 0.48, 0.2e-6, 0.0, 0.15e6, 0.4e-6), 0.2e-6, 0.48)
+        self.assertGreater(fast[2], slow[2])
+        self.assertLess(fast[3], slow[3])
+
+    def test_unsettled_filter_fails(self):
+        time, values = recharge(0.11, 0.48, 0.2e-6, 0.0, 0.3e6, 0.35e-6, stop=2e-6)
+        with self.assertRaises(MeasureError):
+            model.wake_constants(time, values, 0.2e-6, 0.48)
+
+    def test_filter_that_never_wakes_fails(self):
+        time = [i * 1e-8 for i in range(600)]
+        with self.assertRaises(MeasureError):
+            model.wake_constants(time, [0.11] * 600, 0.2e-6, 0.48)
+
+
+class Clip(unittest.TestCase):
+    PARAMETERS = {"TEMP_C": 27.0, "N_SLOPE": 1.5, "ALPHA": 0.9, "LOADING": 0.8, "GAIN": 10.0, "OFFSET": 0.0,
+                  "OUT_MAX": 0.72, "OUT_MIN": 0.02}
+
+    def shift(self, parameters, vrms):
+        nvt = parameters["N_SLOPE"] * model.K_OVER_Q * (parameters["TEMP_C"] + 273.15)
+        return parameters["LOADING"] * nvt * model.ln_bessel_i0(parameters["ALPHA"] * math.sqrt(2) * vrms / nvt)
+
+    def test_level_meets_the_nearer_clip(self):
+        level = model.unclipped_level(self.PARAMETERS, vref=0.36, bend=0.02)
+        # the floor is nearer: 0.36 - 0.02 - 0.02 = 0.32 V of room, against 0.34 V to the ceiling
+        self.assertAlmostEqual(10.0 * self.shift(self.PARAMETERS, level), 0.32, places=6)
+
+    def test_ceiling_nearer_in_the_other_order(self):
+        parameters = dict(self.PARAMETERS, OUT_MAX=0.66)
+        level = model.unclipped_level(parameters, vref=0.36, bend=0.02)
+        self.assertAlmostEqual(10.0 * self.shift(parameters, level), 0.28, places=6)
+
+    def test_double_gain_lowers_the_level(self):
+        single = model.unclipped_level(self.PARAMETERS, vref=0.36, bend=0.02)
+        double = model.unclipped_level(dict(self.PARAMETERS, GAIN=20.0), vref=0.36, bend=0.02)
+        self.assertLess(double, single / 1.3)
+
+    def test_no_room_fails(self):
+        with self.assertRaises(MeasureError):
+            model.unclipped_level(dict(self.PARAMETERS, OUT_MAX=0.37), vref=0.36, bend=0.02)
+
+
+class Error(unittest.TestCase):
+    def test_both_orders(self):
+        self.assertAlmostEqual(model.model_error(73.5, 70.0), 5.0, places=9)
+        self.assertAlmostEqual(model.model_error(66.5, 70.0), 5.0, places=9)
+        self.assertAlmostEqual(model.model_error(70.0, 73.5), 100 * 3.5 / 73.5, places=9)
+
+    def test_factor_of_two_and_sign(self):
+        self.assertAlmostEqual(model.model_error(140.0, 70.0), 100.0, places=9)
+        self.assertAlmostEqual(model.model_error(70.0, -70.0), 200.0, places=9)
+
+    def test_zero_reference_fails(self):
+        with self.assertRaises(MeasureError):
+            model.model_error(70.0, 0.0)
+
+
+if __name__ == "__main__":
+    unittest.main()
