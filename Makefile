@@ -13,6 +13,7 @@
 #   make layout-png  the picture of the drawn core, doc/acardet_core_layout.png
 #   make flow      the sequencer through the stock OpenROAD flow (sky130hd), work in build/flow
 #   make clip      the model against the transistors at 100 mVrms, and the highest unclipped level (not in CI)
+#   make datasheet-plots  the datasheet's curves (doc/*.png) from a signoff run's spec folder
 #   make clean     remove build/
 
 IVERILOG ?= iverilog
@@ -24,7 +25,7 @@ SIGNOFF  ?= signoff
 BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl demo test unit test-rtl rtl-bench signoff crossings layout layout-png flow clip clean
+.PHONY: all rtl demo test unit test-rtl rtl-bench signoff crossings layout layout-png flow clip datasheet-plots clean
 
 all: rtl
 
@@ -86,6 +87,20 @@ flow:
 # The figures land in build/clip/spec/table.md and in each corner's command.log.
 clip: layout
 	$(SIGNOFF) sim signoff/clip/acardet_clip.toml clip --corner tt,ss_cold,ff_hot --out $(BUILD)/clip
+
+# The date printed on the curves is the run's, from its table.md, so that one run always draws the same
+# pictures; a copied spec folder needs RUN_DATE.
+SPEC_FOLDER ?= $(BUILD)/signoff/acardet/spec
+RUN_DATE    ?= $(shell date -r $(SPEC_FOLDER)/table.md +%F 2>/dev/null)
+
+$(BUILD)/venv/installed:
+	python3 -m venv $(BUILD)/venv
+	$(BUILD)/venv/bin/pip install -q matplotlib numpy
+	touch $@
+
+datasheet-plots: $(BUILD)/venv/installed
+	@test -n "$(RUN_DATE)" || { echo "Error: no $(SPEC_FOLDER)/table.md; run signoff, or set SPEC_FOLDER or RUN_DATE"; exit 1; }
+	$(BUILD)/venv/bin/python doc/plots.py $(SPEC_FOLDER) doc --date $(RUN_DATE) --work $(BUILD)/plots
 
 $(BUILD)/rtl:
 	mkdir -p $@

@@ -524,3 +524,83 @@ Extracted wiring capacitance (`signoff extract signoff/acardet_core.toml`, Magic
 By hand, the DET load beyond the 2 fF estimate lowers alpha from about 0.95 to 0.92, which accounts for
 most of the 7% between the schematic and extracted gain. The load on FDET and FREP adds 5% to the
 filter's time constant.
+
+## Real-number model (model/acardet_model.sv): R11, S2
+
+The model describes acardet as real-valued nodes updated every 10 ns. RF lowers FDET by the detector's
+rectified shift, loaded:
+
+    n Vt  = n k T / q
+    shift = L n Vt ln I0(alpha sqrt(2) Vrms / (n Vt))
+
+while FREP keeps its level. Each filter node moves toward its level with the time constant tau_f, at
+no more than the slew IB/Cf, starting T_bias after PD_N rises. Phase 0 routes FREP to INA, as the chopper
+does, and OUT = VREF + Vos + G (INA - INB), clamped to the floor and ceiling of the loaded op-amp, follows
+with one time constant tau_a. In power-down both filters move toward the level V_off at which leakage
+holds them, OUT discharges through its 10 kOhm and 10 pF load, and the supply current is the
+powered-down one. At small signal the conversion gain is (G/10) L alpha^2 / (2 n Vt). Temperature enters
+through Vt and nothing else: L and alpha are held at the values of the corner, although rd = n Vt / IB,
+and with it L, moves with temperature.
+
+Every parameter comes from a block simulation that the model bench (benches/model.py) makes at the corner,
+with the corner's netlists (the core extracted, the amplifier as a schematic):
+
+| parameter | meaning | block simulation |
+|---|---|---|
+| N_SLOPE | n, from n Vt = d V(filter) / d ln IB | core, DC sweep of the bench's bias from 0.9 to 1.1 uA (benches/model_core.sp) |
+| ALPHA | the tap divider at 2.4 GHz | core, AC: V(DET) / V(RF) |
+| LOADING | L, the loaded shift over n Vt ln I0(...) | core, transient at 30 mVrms against zero amplitude with the same step, the filters loaded by the chopper switches and R1 as in the macro |
+| V_FILTER, V_OFF | the filters' level, active and in power-down | core, operating point and the start of the wake-up transient |
+| T_BIAS, SLEW_FILTER, TAU_FILTER | the recharge after PD_N rises: delay, slope from 20% to 60% of the swing, and the tail from 10 mV to 1 mV | core, wake-up transient with no RF |
+| GAIN, OFFSET | closed-loop gain from ideal sources at the filters' level (half the difference of the two inputs' gains), and OUT - VREF with equal inputs | amplifier biased by the core, DC (benches/model_amp.sp) |
+| OUT_MAX, OUT_MIN | ceiling and floor of OUT into 10 pF and 10 kOhm | amplifier, DC sweep of VREF from -0.3 to 1.1 V |
+| TAU_AMP | 1 / (2 pi f_3dB) of the closed loop | amplifier, AC |
+| IDD_ON, IDD_OFF | supply current less the bench's bias | amplifier with the core, operating point, and a 2 us transient powered down |
+
+The chopper is not one of the model's blocks, so a slip in its wiring moves the transistors' reading and
+not the model's (the planted fault tests/faults/chopper_phases_swapped.patch). Its switch resistance is in
+L, because the core's deck loads each filter through the switch.
+
+The model bench then compiles benches/model_tester.sv, which runs the sequencer (50 MHz, the default
+counts) and the model through the tester's procedure at 30 mVrms, and runs benches/model_ref.sp, the
+macro on transistors with CHOP from the bench in 2 us phases: one wake-up, a zero pair, a phase for the
+filters to settle after the RF step, and a 30 mVrms pair (14 us). Both readings are the half-difference
+with the zero subtracted, and model_err_pct is their distance in % of the transistors'. The bench takes
+about 4 core-minutes a corner, most of it the reference.
+
+`signoff sim signoff/acardet.toml model` at each corner, core extracted, 2026-12-24:
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| n | 1.531 | 1.564 | 1.529 |
+| alpha | 0.915 | 0.923 | 0.906 |
+| L | 0.770 | 0.775 | 0.779 |
+| G | 9.997 | 9.998 | 9.996 |
+| OUT_MIN, OUT_MAX | 0.014, 0.721 V | 0.015, 0.701 V | 0.016, 0.711 V |
+| V_FILTER, V_OFF | 0.484, 0.113 V | 0.535, 0.094 V | 0.407, 0.191 V |
+| TAU_FILTER, TAU_AMP | 0.34, 0.26 us | 0.39, 0.34 us | 0.31, 0.21 us |
+| reading, model | 69.26 mV | 75.41 mV | 58.57 mV |
+| reading, transistors | 69.28 mV | 74.59 mV | 58.62 mV |
+| model_err_pct (limit 5) | 0.03 | 1.09 | 0.10 |
+| model gain_v2, t_wake_us | 7.70 V^-1, 2.72 us | 8.38 V^-1, 3.48 us | 6.51 V^-1, 1.99 us |
+
+The transistors' gain in the chain bench was 7.68, 8.34 and 6.49 V^-1 and its wake-up 2.1 to 3.4 us (the
+clean-clone CI run of 2026-12-24). The model's wake-up is its own figure and is compared with nothing.
+
+### Clip level (S2)
+
+`make clip` runs the model bench at 100 mVrms (signoff/clip/acardet_clip.toml, outside CI), where the
+amplifier clips, and gives the highest line voltage at which OUT stays 20 mV away from both clip levels
+in either phase, from the model's equations at the corner's parameters. The run of 2026-12-24 (core
+extracted):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| reading at 100 mVrms, model | 352.95 mV | 342.66 mV | 347.81 mV |
+| reading at 100 mVrms, transistors | 353.02 mV | 343.13 mV | 347.87 mV |
+| model against transistors | 0.02% | 0.14% | 0.02% |
+| highest unclipped level (model) | 71.5 mVrms | 68.1 mVrms | 76.8 mVrms |
+
+At 100 mVrms the reading is set by the clip levels (a gain of 3.4 to 3.5 V^-1 against 6.5 to 8.4 in the
+linear range), and the model's clamp follows the transistors to 0.14%. Levels above 68 mVrms are
+therefore not measured by the macro at VREF 0.36 V.

@@ -152,3 +152,26 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Fix: the same slip planted in the op-amp's park device for PB (tests/faults/opamp_park_rail.patch),
   which is still a schematic: powered down it draws 11.6 uA at tt and 133 uA at ff_hot (limit 1 uA;
   `signoff sim` of the current bench on a patched copy, core extracted, 2026-12-24).
+
+## Model bench: the wake-up timed from 0 V
+- Failed: the first model bench at tt stopped with "the filter never recharges to 60% of its level"
+  (`signoff sim` of the model bench, core extracted, 2026-12-24).
+- Cause: in power-down the filters are not at VSS. Leakage holds them at 0.09 to 0.19 V over the corners,
+  above the 20% threshold of a swing taken from 0 V.
+- Fix: the thresholds are fractions of the swing from the level at PD_N's edge, and the model takes that
+  level as its parameter V_OFF, toward which both filters move in power-down.
+
+## Model bench: a deck default overrode the corner's value
+- Failed: the amplifier's gain was taken with its inputs at 0.45 V at every corner, not at the filters'
+  level (0.41 to 0.53 V).
+- Cause: the command put `.param vfilter=...` ahead of the deck's body, and the body's own default
+  `.param vfilter=0.45` came later and won.
+- Fix: the model decks carry no default for a parameter that the command sets.
+
+## Model reference: read before the filters had settled
+- Failed: the first transistor reference read 2.5% under the model at ss_cold (73.56 against 75.41 mV),
+  while the chain read 75.09 mV (`signoff sim` of the model bench at ss_cold, 2026-12-24).
+- Cause: the RF came on at the edge of the phase that was read. With the filters' 0.39 us time constant
+  at ss_cold, 1.5 us after the edge leaves about 2% of the shift still to come.
+- Fix: one 2 us phase after the RF step is not read, so the run is 14 us. The reference then read
+  74.59 mV at ss_cold (model error 1.09%) and 69.28 mV at tt (0.03%).
