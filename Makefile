@@ -36,8 +36,8 @@ rtl: $(BUILD)/rtl/acardet_seq.vvp
 $(BUILD)/rtl/acardet_seq.vvp: rtl/acardet_seq.sv | $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/acardet_seq.sv
 
-$(BUILD)/rtl/tb_acardet_seq.vvp: tests/rtl/tb_acardet_seq.sv rtl/acardet_seq.sv | $(BUILD)/rtl
-	$(IVERILOG) -g2012 -o $@ tests/rtl/tb_acardet_seq.sv rtl/acardet_seq.sv
+$(BUILD)/rtl/tb_acardet_seq.vvp: tests/rtl/tb_acardet_seq.sv tests/rtl/bench_cases.svh rtl/acardet_seq.sv | $(BUILD)/rtl
+	$(IVERILOG) -g2012 -I tests/rtl -o $@ tests/rtl/tb_acardet_seq.sv rtl/acardet_seq.sv
 
 # The bench exits non-zero on any failure; its last line is "N passed, M failed".
 test-rtl: $(BUILD)/rtl/tb_acardet_seq.vvp
@@ -52,11 +52,16 @@ rtl-bench:
 demo: rtl layout
 	$(SIGNOFF) sim signoff/acardet.toml chain --corner tt --out $(BUILD)/demo
 
-# Every configuration, whole; a FAIL or ERROR stops the run. Then the list of open items.
+# Every configuration, whole and side by side, each into its own log, printed when all have ended; a
+# FAIL or ERROR in any fails the target. The list of open items is printed either way.
 signoff: rtl layout
-	@for config in $(CONFIGS); do $(SIGNOFF) run $$config || exit 1; done
-	@echo "--- signoff/pending: what is not met or not built yet"
-	@cat signoff/pending
+	@pids=""; for config in $(CONFIGS); do \
+		$(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
+	done; \
+	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
+	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
+	exit $$status
 
 test: unit test-rtl signoff
 

@@ -107,7 +107,8 @@ def unclipped_level(parameters, vref=VREF, bend=BEND):
     return low
 
 
-def run_deck(name, env, parameters=None):
+def start_deck(name, env, parameters=None):
+    """Writes the deck with the corner's header and netlist ahead of its body, and starts ngspice on it."""
     body_path, includes = DECKS[name]
     with open(body_path) as handle:
         title, body = handle.read().split("\n", 1)
@@ -117,14 +118,24 @@ def run_deck(name, env, parameters=None):
     deck = os.path.join(env["SIGNOFF_DIR"], f"model_{name}.sp")
     with open(deck, "w") as handle:
         handle.write("\n".join(lines) + "\n" + body)
-    result = subprocess.run(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"], capture_output=True, text=True)
-    text = result.stdout + result.stderr
-    with open(deck[:-3] + ".log", "w") as handle:
-        handle.write(text)
+    log = open(deck[:-3] + ".log", "w")
+    return subprocess.Popen(["ngspice", "-b", deck], cwd=env["SIGNOFF_DIR"], stdout=log, stderr=subprocess.STDOUT), log
+
+
+def finish_deck(run):
+    process, log = run
+    status = process.wait()
+    log.close()
+    with open(log.name) as handle:
+        text = handle.read()
     errors = [line for line in text.splitlines() if line.lstrip().lower().startswith("error")]
-    if result.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {os.path.basename(deck)}: {(errors or ['exit ' + str(result.returncode)])[0]}")
+    if status != 0 or errors:
+        raise MeasureError(f"ngspice failed on {os.path.basename(log.name)[:-4]}.sp: {(errors or ['exit ' + str(status)])[0]}")
     return text
+
+
+def run_deck(name, env, parameters=None):
+    return finish_deck(start_deck(name, env, parameters))
 
 
 def run_model(env, parameters):
@@ -152,8 +163,12 @@ def main(argv):
     if not all(env.values()):
         print("Error: model: run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP")
         return 2
+    reference_run = None
     try:
         temp_c = float(env["SIGNOFF_TEMP"])
+
+        # the transistor reference runs beside the block simulations, one thread each
+        reference_run = start_deck("ref", env, {"vrms_mv": level * 1e3})
 
         # the core: level, n Vt, tap divider, shift at 30 mVrms, wake-up
         core = figures(run_deck("core", env), ["v_fdet", "v_frep", "nvt_mv", "alpha", "shift_mv"])
@@ -170,6 +185,8 @@ def main(argv):
         amp = figures(run_deck("amp", env, {"vfilter": v_filter}),
                       ["gain_ina", "gain_inb", "offset_mv", "tau_amp_ns", "out_max", "out_min", "idd_on_ua", "idd_off_ua"])
 
+        if amp["idd_off_ua"] < -1e-3:
+            raise MeasureError(f"powered-down supply current {amp['idd_off_ua']:.4g} uA is below -1 nA")
         parameters = {
             "TEMP_C": temp_c, "N_SLOPE": slope_factor(nvt, temp_c), "ALPHA": alpha,
             "LOADING": loading(shift, nvt, alpha, VRMS), "GAIN": (amp["gain_ina"] - amp["gain_inb"]) / 2,
@@ -181,13 +198,16 @@ def main(argv):
         model = run_model(env, parameters)
 
         # the transistors' reading, by the same half-difference with the zero subtracted
-        run_deck("ref", env, {"vrms_mv": level * 1e3})
+        finish_deck(reference_run)
         found = short_phases(read_table(os.path.join(env["SIGNOFF_DIR"], "model_ref.dat")))
         reference = state_reading(found, round(level * 1e3, 3), 2.4, (0, 2.4)) * 1e3
         unclipped = unclipped_level(parameters)
     except (MeasureError, OSError) as error:
         print(f"Error: model: {error}")
         return 1
+    finally:
+        if reference_run and reference_run[0].poll() is None:
+            reference_run[0].kill()
 
     for name, value in parameters.items():
         print(f"{name.lower()} = {value:.6g}")

@@ -25,7 +25,9 @@ margin, a budget or the run time; low, a stretch row or an estimate.
      - CHOP = 0 routes FREP to INA and FDET to INB (cells/chopper.spice), so the reading is positive.
      - rows function_tt and gain (chain.gain_v2 > 0); benches/measure.py fails the squarelaw bench on a
        non-positive reading (tests/test_measure.py, SquareLaw.test_non_positive_reading_fails,
-       Chain.test_swapped_phases_give_a_negative_reading). The model's sign test comes with the model.
+       Chain.test_swapped_phases_give_a_negative_reading); the model's gain test in tests/rtl/tb_acardet.sv
+       (readings at 5 to 30 mVrms within 0.5 dB of k Vrms^2, so a factor of 2 or a sign slip fails); the
+       planted fault tests/faults/chopper_phases_swapped.patch, which fails the row model.
    * - R2
      - The body capacitance of the megohm feedback resistors put a pole inside the loop's crossover, so
        the phase margin fell under 45 deg.
@@ -62,7 +64,9 @@ margin, a budget or the run time; low, a stretch row or an estimate.
        and a short en glitch left ready high over a dropped bias.
      - high
      - rst_n or en low clears everything asynchronously; en passes two flip-flops before the count.
-     - tests/rtl/tb_acardet_seq.sv (make test-rtl): stopped clock, half-clock en pulse, reset test.
+     - rows logic_bench and logic_reset (bench rtl: tests/rtl/tb_acardet_seq.sv and
+       tests/rtl/tb_acardet.sv, stopped clock, half-clock en pulse and drop, power-down in a count, reset
+       test); the planted fault tests/faults/seq_chop_not_cleared.patch, which fails logic_bench.
    * - R8
      - Small levels sit at solver tolerance, and zero readings taken with other steps than the RF ones
        do not cancel the solver's error.
@@ -85,8 +89,11 @@ margin, a budget or the run time; low, a stretch row or an estimate.
    * - R11
      - The model row compared the absolute OUT, so a model with a 25% gain error passed within 5%.
      - high
-     - model_err_pct compares the tester's readings at 30 mVrms.
-     - not built yet (signoff/pending: model).
+     - model_err_pct compares the tester's readings at 30 mVrms (half-difference, zero subtracted), the
+       model's parameters coming from block simulations at the corner (benches/model.py).
+     - row model at every corner; tests/test_model_bench.py; the planted fault
+       tests/faults/chopper_phases_swapped.patch (the transistors' reading changes sign, the model's
+       does not: 200.6% at tt on a patched copy, 2026-12-24).
    * - R12
      - The wake-up sub-budgets did not fit, and in power-down the amplifier pulled FREP down through the
        closed chopper.
@@ -102,9 +109,10 @@ margin, a budget or the run time; low, a stretch row or an estimate.
    * - S2
      - The model's compression leaves out the amplifier's clipping, which dominates at high levels.
      - medium
-     - The model's OUT is to be clamped in each phase to the swing simulated at that corner; the highest
-       unclipped level goes in the datasheet.
-     - not built yet (signoff/pending: model, clip_100mv).
+     - The model's OUT is clamped in each phase to the floor and ceiling simulated on the loaded amplifier
+       at that corner; the highest unclipped level is in the datasheet.
+     - make clip (outside CI, 2026-12-24): the model against the transistors at 100 mVrms within 0.14%
+       at every corner; highest unclipped level 68 mVrms at ss_cold (doc/design.md, Clip level).
    * - S3
      - The wake-up figure had no settling band, and the usual reading (2% of OUT's whole step) is some
        20 times too loose.
@@ -122,7 +130,7 @@ margin, a budget or the run time; low, a stretch row or an estimate.
        (cells/opamp.spice, benches/bench_env.inc).
      - the project's row output_headroom (bench headroom, 30 fixed-seed samples at tt, ss_cold and
        ff_hot, mean less 3 sigma at least 120 mV); the runs before and after in doc/design.md; the
-       crossings. The datasheet's clip level comes with the model (signoff/pending: clip_100mv).
+       crossings; the datasheet's clip level (make clip).
    * - V2
      - CI took 41 minutes and 227 core-minutes on 8 cores; with the model bench and the extracted core it
        would not finish on a 2-core machine within 120 minutes.

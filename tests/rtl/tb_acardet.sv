@@ -53,31 +53,8 @@ module tb_acardet;
     endtask
 
     // bookkeeping
-    int    passed = 0, failed = 0, unknown_count = 0, overlap_count = 0;
-    bit    reset_seen = 1'b0, bad;
-    string case_name;
-
-    task automatic begin_case(input string name);
-        case_name = name;
-        bad = 1'b0;
-    endtask
-
-    task automatic end_case();
-        if (bad) begin
-            failed++;
-            $display("FAIL  %s", case_name);
-        end else begin
-            passed++;
-            $display("pass  %s", case_name);
-        end
-    endtask
-
-    task automatic expect_true(input bit condition, input string what);
-        if (!condition) begin
-            if (!bad) $display("  at %.1f ns: %s", $realtime, what);
-            bad = 1'b1;
-        end
-    endtask
+    `include "bench_cases.svh"
+    int unknown_count = 0, overlap_count = 0;
 
     // unknown outputs
     function automatic bit known(input logic value);

@@ -55,34 +55,8 @@ module tb_acardet_seq;
     endtask
 
     // bookkeeping
-    int n_pass = 0;
-    int n_fail = 0;
+    `include "bench_cases.svh"
     int n_unknown = 0;
-    bit reset_seen = 1'b0;
-    bit bad;
-    string case_name;
-
-    task automatic begin_case(input string name);
-        case_name = name;
-        bad = 1'b0;
-    endtask
-
-    task automatic end_case();
-        if (bad) begin
-            n_fail++;
-            $display("FAIL  %s", case_name);
-        end else begin
-            n_pass++;
-            $display("pass  %s", case_name);
-        end
-    endtask
-
-    task automatic expect_true(input bit cond, input string what);
-        if (!cond) begin
-            if (!bad) $display("  at %.1f ns: %s", $realtime, what);
-            bad = 1'b1;
-        end
-    endtask
 
     function automatic bit known(input logic [2:0] v);
         return (v ^ v) === 3'b000;
@@ -269,7 +243,7 @@ module tb_acardet_seq;
         run_check(SET_D + 4, "count from the clock's restart");
         end_case();
 
-        if (n_fail > 0) $fatal(1, "sequencer bench failed");
+        if (failed > 0) $fatal(1, "sequencer bench failed");
         $finish(0);
     end
 
@@ -286,9 +260,9 @@ module tb_acardet_seq;
     endtask
 
     final begin
-        $display("failures = %0d", n_fail);
+        $display("failures = %0d", failed);
         $display("reset_unknown = %0d", n_unknown);
-        $display("%0d passed, %0d failed", n_pass, n_fail);
+        $display("%0d passed, %0d failed", passed, failed);
     end
 
 endmodule

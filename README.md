@@ -83,8 +83,11 @@ either side of its input device. The picture is `make layout-png` on the GDS of 
 
 - `signoff`, the project's sign-off command: only **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that
   everything that failed stands in signoff/pending, the one list of what is unmet or not built yet.
-- ngspice 45 with XSPICE d_cosim and its Icarus Verilog shim (ivlng), Icarus Verilog 13, GNU make,
+- ngspice 45 with XSPICE d_cosim and its Icarus Verilog shim (ivlng), Icarus Verilog 13, Magic, GNU make,
   Python 3 (standard library only), and the sky130A kit under $PDK_ROOT.
+- The stock OpenROAD flow under $FLOW_HOME with Yosys, OpenROAD, OpenSTA and KLayout on PATH, for the
+  sequencer's flow (`make flow`).
+- `make datasheet-plots` alone installs matplotlib and numpy from PyPI, into build/venv.
 
 ## Set-up and use
 
@@ -98,7 +101,10 @@ it prints gain_v2 (the tester's reading over 10 Vrms^2), reading_mv, t_wake_us a
 sequencer rows; it takes about 6 minutes on one core. `make test` runs the measurement code's unit tests,
 the sequencer's Icarus bench, `signoff run` whole on every configuration in signoff/, and prints
 signoff/pending. Magic must be on PATH for `make layout`. `make crossings` runs each block's shortest bench
-and the chain at the six crossings of signoff/crossings/corners.toml (about 40 core-minutes).
+and the chain at the six crossings of signoff/crossings/corners.toml (about 40 core-minutes). `make clip`
+runs the model against the transistors at 100 mVrms at the three corners (about 12 core-minutes), `make
+flow` takes the sequencer through the OpenROAD flow, `make rtl-bench` runs the sequencer's two Icarus
+benches, and `make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run.
 
 ## Tester procedure
 
@@ -110,8 +116,9 @@ and the chain at the six crossings of signoff/crossings/corners.toml (about 40 c
 
 ## Layout of the repository
 
-cells/ (one SPICE block a file), benches/ (ngspice decks; measure.py, the measurement code), rtl/
-(sequencer), layout/ (the Magic Tcl script of the core and its picture's script), tests/ (unit tests, the
-sequencer's bench, planted faults), signoff/ (configurations, limits copies, pending; crossings/, the
-configurations that CI does not run), doc/ (design.md, failures.md, design_review.rst). The real-number
-model (model/) is not built yet: see signoff/pending.
+cells/ (one SPICE block a file), benches/ (ngspice decks, the model bench and its tester, and the
+measurement code measure.py, model.py and rtl.py), rtl/ (sequencer), model/ (the real-number model),
+flow/ (the sequencer's OpenROAD flow), layout/ (the Magic Tcl script of the core and its picture's
+script), tests/ (unit tests and their cases, the sequencer's benches, planted faults), signoff/
+(configurations, limits copies, pending; crossings/ and clip/, the configurations that CI does not run),
+doc/ (datasheet.md and its curves, drawn by plots.py; design.md, failures.md, design_review.rst).

@@ -604,3 +604,59 @@ extracted):
 At 100 mVrms the reading is set by the clip levels (a gain of 3.4 to 3.5 V^-1 against 6.5 to 8.4 in the
 linear range), and the model's clamp follows the transistors to 0.14%. Levels above 68 mVrms are
 therefore not measured by the macro at VREF 0.36 V.
+
+## Sequencer benches
+
+The rtl bench (`python3 benches/rtl.py`, `make rtl-bench`) compiles and runs two self-checking Icarus
+benches and sums their counts into failures and reset_unknown. tests/rtl/tb_acardet_seq.sv checks the
+sequencer alone in three copies with unequal counts. tests/rtl/tb_acardet.sv joins the sequencer at its
+default counts to the real-number model at its default parameters, with a 50 MHz clock, and reads OUT as
+the tester does, as the mean of the last 1 us of each phase. A second copy of the model with 15 mV of
+offset and 4 mV of detector-replica mismatch shares the sequencer, so that the zero subtraction has
+something to remove. The expected reading is written from the diode law, n Vt times the logarithm of the
+mean of exp(v/(n Vt)) over a sampled RF cycle, and not from the model's I0 series, so a slip in either
+shows. Every output is checked for unknown values at each 10 ns sample from the first reset on (=== for
+logic, a NaN or an infinity for a real), and their number is reset_unknown. A case passes or fails as a
+whole. A bench that does not reach its end prints no count, and the rtl bench then fails.
+
+| case | passes when |
+|---|---|
+| reset from unknown inputs and clock | pd_n, ready and chop are 0 within 1 ns of rst_n falling with en and the clock unknown, and stay 0 with en low after the release |
+| tester's procedure at 30 mVrms | ready rises SETTLE + 2 edges after en with chop 0 and OUT within 2% of the RF's change, and each phase lasts PHASE edges; each copy's zero-subtracted reading is positive and within 2% of the expected one, and the mismatch copy's zero half-difference is within 2% of GAIN x MISMATCH |
+| gain test at 5, 10, 20 and 30 mVrms | every reading is within 0.5 dB of k Vrms^2 with k = GAIN x LOADING x ALPHA^2 / (2 n Vt), and the 10 mVrms reading is 3.8 to 4.2 times the 5 mVrms one; the I0 compression is -0.32 dB at 30 mVrms, while a factor of 2 is 3 dB and a sign slip gives a negative reading |
+| power-down in the settle count, and in a phase | every output is 0 within 1 ns of en falling; OUT falls to exp(-2 +- 0.1) of its level after two time constants of the 10 kOhm and 10 pF load and below 0.1% after ten, and idd is at the power-down value; the next en again takes SETTLE + 2 edges to ready and starts in phase 0 |
+| half-clock en pulse over an edge | pd_n follows the pulse, ready stays low for SETTLE + 20 edges, and OUT stays below 1 mV |
+| half-clock en drop while ready | every output is 0 during the drop, and ready returns SETTLE + 2 edges after en |
+| clock stopped, en dropped | every output clears without an edge and stays 0; en high with the clock stopped raises pd_n alone, and the count starts with the clock |
+| reset in a phase | every output is 0 within 1 ns, OUT decays through the load, and the count restarts on release |
+| ready never high with pd_n low | over the whole run, looked at 1 ps after every change of either |
+
+Both benches give failures = 0 and reset_unknown = 0 (2026-12-24). With
+tests/faults/seq_chop_not_cleared.patch applied to a copy, chop is never known in simulation, and the rtl
+bench gives failures = 21 and reset_unknown = 53609.
+
+## Sequencer flow (flow/)
+
+The sequencer is taken through the stock OpenROAD flow on sky130hd by flow/run.sh (`make flow`), with a
+20 ns clock, input and output delays of 4 ns, a buf_2 driver on every input and a 20 fF load on every
+output. A core utilization of 30% gives a die of 50 by 50 um. Timing is repaired at the slow corner (ss,
+100 C, 1.60 V) and the fast corner (ff, -40 C, 1.95 V), the kit's Liberty views nearest the supply limits,
+with a 5% early and late derate on cell and net delays and a hold margin of 0.1 ns. The kit has no 1.98 V
+view, so the fast corner is timed at 1.95 V. The routing violations are the detailed router's DRC and
+antenna counts from its metrics file. The slack is read from OpenSTA, run once for each corner on the
+routed netlist and on the SPEF that the flow extracts with its one set of nominal rules, because the
+flow's own final slack is one figure over both corners. The run of 2026-12-24 (`signoff sim` of the flow
+bench) gave no violation, a worst setup slack of 7.75 ns at the slow corner (the combinational pd_n path)
+and a worst hold slack of 0.16 ns at the fast corner (the synchroniser). It takes about 1.6 core-minutes.
+
+## Planted faults
+
+Each fault is a patch that signoff applies to a copy of the project, after which the row it names must
+fail at some corner.
+
+| patch | slip | row that fails |
+|---|---|---|
+| tests/faults/opamp_park_rail.patch | the op-amp's park device for PB has its source on VSS | idd_powerdown |
+| tests/faults/chopper_phases_swapped.patch | the chopper's switches are wired to the filters the other way round | model |
+| tests/faults/seq_chop_not_cleared.patch | the sequencer's clear leaves chop out | logic_bench |
+| tests/faults/rf_joint_short_bus.patch (signoff/acardet_core.toml) | the bus joining the detector's two Rf units ends one column short | lvs |
