@@ -137,9 +137,10 @@ margin, a budget or the run time; low, a stretch row or an estimate.
      - high
      - Converged tolerances with the largest step that holds (V3), PHASE 180 cycles, 2 us phases in the
        flatness and square-law benches; .ci/run prints its CPU total.
-     - the CPU total that .ci/run prints: 102.8 core-minutes and 17.8 minutes on 8 cores in the
-       clean-clone run of 2026-12-24, against 227 and 41 before; the CPU of each bench before and after
-       in doc/design.md (Solver settings and run time).
+     - the CPU total that .ci/run prints: 139.2 core-minutes and 24.6 minutes on 8 cores in the
+       clean-clone run of 2026-12-24 with every row of the specification and four planted faults in
+       (102.8 and 17.8 before the model, rtl and flow benches), against 227 and 41 in the first cut; the
+       CPU of each bench before and after in doc/design.md (Solver settings and run time).
    * - V3
      - With reltol 1e-3, vntol 1e-6 and abstol 1e-12 the rectified shift was 6 to 11% low at 30 mVrms and
        2 dB low at 5 mVrms, in every gain and square-law figure.

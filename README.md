@@ -29,16 +29,17 @@ RF (which cancels detector-replica mismatch). The macro is powered down between 
 From `.ci/run` in a clean clone with an empty HOME, 2026-12-24: `signoff run signoff/acardet.toml` (kind
 models) and `signoff run signoff/acardet_core.toml` (kind analog), corners tt (1.8 V, 27 C), ss_cold
 (1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low); squarelaw also over 8
-fixed-seed mismatch samples at tt, output headroom over 30 at each corner. Verdicts: SIGNOFF OPEN for
-acardet (what is not measured stands in signoff/pending), SIGNOFF PASS for acardet_core (DRC clean in the
-kit's KLayout deck and in Magic, LVS match, core_gain at every corner). Both planted faults were caught. CI
-took 17.8 minutes on 8 cores and 102.8 core-minutes in all.
+fixed-seed mismatch samples at tt, output headroom over 30 at each corner. Verdicts: SIGNOFF PASS for
+acardet (every row of the specification measured and met, the stretch row noise printed as missed) and
+for acardet_core (DRC clean in the kit's KLayout deck and in Magic, LVS match, core_gain at every corner).
+All four planted faults were caught. CI took 24.6 minutes on 8 cores and 139.2 core-minutes in all.
+doc/datasheet.md gives the same figures by corner, with the tester procedure and the main curves.
 
 The table is signoff's spec/table.md of each configuration, with the headroom row's description shortened
 and a last column added. **Extracted** means the drawn core extracted (capacitance only) with the chopper
 and amplifier as schematics (junction areas and estimated wire loads); **schematic** means no drawn part
-is in the bench. signoff words every status of the macro "on the schematic", since two of its cells are
-not drawn.
+is in the bench; **model** is the real-number model; **logic** is the sequencer in Icarus or the OpenROAD
+flow. signoff words every status of the macro "on the schematic", since two of its cells are not drawn.
 
 | Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
 |---|---|---|---|---|---|---|---|---|
@@ -53,12 +54,12 @@ not drawn.
 | Supply current, active, at typical | at most 150 | 86.299 | uA | tt | 86.299 | 86.299 | met on the schematic | extracted |
 | Supply current, powered down (the specification's bound is at fast, 85 C; it is held at every corner) | at most 1 | 0.024296 | uA | ff_hot | 0.00018178 | 0.024296 | met on the schematic | extracted |
 | Phase margin of the difference amplifier's loop, driving 10 pF and 10 kOhm | at least 45 | 68.878 | deg | ff_hot | 68.878 | 72.72 | met on the schematic | schematic |
-| Model against transistors: amplifier output at 30 mVrms | at most 5 |  | % |  |  |  | not measured |  |
-| Sequencer self-checking bench around the model: failures | at most 0 |  |  |  |  |  | not measured |  |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 |  |  |  |  |  | not measured |  |
-| Sequencer through the stock OpenROAD flow: routing violations | at most 0 |  |  |  |  |  | not measured |  |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 |  | ns |  |  |  | not measured |  |
+| Model against transistors: amplifier output at 30 mVrms | at most 5 | 1.0926 | % | ss_cold | 0.031564 | 1.0926 | met on the schematic | extracted and model |
+| Sequencer self-checking bench around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
+| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 7.745 | ns | tt | 7.745 | 7.745 | met | logic |
+| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1595 | ns | tt | 0.1595 | 0.1595 | met | logic |
 | Noise referred to the detector node over the filter bandwidth (.noise estimate) | at most 50 | 159.23 | uV | ff_hot | 146.89 | 159.23 | missed on the schematic (stretch) | extracted |
 | Square-law error down to 3 mVrms | at most 1 | 0.135 | dB | ss_cold | 0.094254 | 0.135 | met on the schematic (stretch) | extracted |
 | The sequencer's settle count at the fastest tester clock (50 MHz) outlasts the measured wake-up: ready rises only after OUT has settled | at least 0 | 8.677 | us | ss_cold | 8.677 | 9.919 | met on the schematic | extracted |
@@ -108,11 +109,8 @@ benches, and `make datasheet-plots` draws the datasheet's curves from the spec f
 
 ## Tester procedure
 
-1. Power-down: EN low (or RST_N low). PD_N, READY and CHOP are 0 at once, with or without a clock.
-2. Raise EN; clock at up to 50 MHz. The sequencer counts 600 cycles (12 us at 50 MHz, longer at a slower
-   clock), then raises READY; CHOP is 0 for 180 cycles (3.6 us at 50 MHz), then toggles every 180 cycles.
-3. With RF off, read OUT late in each phase: V0a (CHOP = 0), V0b (CHOP = 1). With RF on, the same: V1a, V1b.
-4. Reading = (V1a - V1b)/2 - (V0a - V0b)/2, positive for RF; conversion gain = reading / (10 Vrms^2).
+The pins, the operating conditions, the tester procedure with its counts at each clock, the figures by
+corner, the clip level and the main curves are in doc/datasheet.md.
 
 ## Layout of the repository
 

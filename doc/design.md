@@ -294,6 +294,17 @@ empty HOME) took 102.8 core-minutes and 17.8 minutes in all, including the unit 
 the drawn core's build, DRC, LVS and extraction, both configurations and both planted faults. Its longest
 stretch was the squarelaw bench's eighth mismatch sample running alone at the end.
 
+With the model, rtl and flow benches and the two faults that come with them, the clean-clone CI of
+2026-12-24 at commit 768b599 took 139.1 core-minutes and 27.6 minutes. Its spec stage took 18.8 minutes,
+three waves of the 6.3-minute RF runs on 8 cores (17 of them, the squarelaw bench's eighth mismatch sample
+alone in the last), and the faults 7.7 minutes, of which the chopper fault's three model runs took all
+but seconds: signoff gave that fault two job slots, so its corners ran in two waves of 3.8 minutes. The
+model bench now runs its transistor reference beside the block simulations (3.8 to 3.0 minutes of wall
+time a corner, the same CPU), and make signoff runs the two configurations side by side. The clean-clone
+CI at commit 1152293 then took 139.2 core-minutes and 24.6 minutes (spec 19.2 minutes, faults 5.3),
+with the same figures to the last digit. The model bench costs about 3.8 core-minutes a corner, the flow
+1.6 and the rtl bench 0.1. On a 2-core machine the benches alone need about 70 minutes.
+
 ## Crossings of the operating range
 
 Each block's shortest bench ran once at the crossings that the ranges allow, beside the three corners of CI
