@@ -53,11 +53,16 @@ def slope_factor(nvt, temp_c):
     return nvt / (K_OVER_Q * (temp_c + 273.15))
 
 
+def open_circuit_shift(nvt, alpha, vrms):
+    """The diode's rectified shift with no load, n Vt ln I0(alpha sqrt(2) Vrms / n Vt)."""
+    return nvt * ln_bessel_i0(alpha * math.sqrt(2) * vrms / nvt)
+
+
 def loading(shift, nvt, alpha, vrms):
-    """R1/(R1 + Rs) from the loaded shift against the open-circuit one, n Vt ln I0(alpha sqrt(2) Vrms / n Vt)."""
+    """R1/(R1 + Rs) from the loaded shift against the open-circuit one."""
     if not (shift > 0 and nvt > 0 and alpha > 0):
         raise MeasureError(f"shift {shift:.4g} V, n Vt {nvt:.4g} V and alpha {alpha:.4g} must be positive")
-    return shift / (nvt * ln_bessel_i0(alpha * math.sqrt(2) * vrms / nvt))
+    return shift / open_circuit_shift(nvt, alpha, vrms)
 
 
 def wake_constants(time, values, t_pd, final):
@@ -90,9 +95,10 @@ def model_error(model, transistors):
 
 def unclipped_level(parameters, vref=VREF, bend=BEND):
     """Highest line voltage at which OUT stays a bend away from both clip levels in either phase."""
+    nvt = parameters["N_SLOPE"] * K_OVER_Q * (parameters["TEMP_C"] + 273.15)
+
     def shift(vrms):
-        nvt = parameters["N_SLOPE"] * K_OVER_Q * (parameters["TEMP_C"] + 273.15)
-        return parameters["LOADING"] * nvt * ln_bessel_i0(parameters["ALPHA"] * math.sqrt(2) * vrms / nvt)
+        return parameters["LOADING"] * open_circuit_shift(nvt, parameters["ALPHA"], vrms)
 
     centre = vref + parameters["OFFSET"]
     room = min(parameters["OUT_MAX"] - bend - centre, centre - parameters["OUT_MIN"] - bend)
