@@ -17,16 +17,12 @@ Vac emf emf_rf DC 0 AC 1
 Rsrc emf rf 50
 Rline rf 0 50
 
-* chopper switches in phase 0, amplifier input resistors and the op-amp's bias diode
+* the chopper held in phase 0, amplifier input resistors and the op-amp's bias diode
 * Cvg holds the inputs' virtual short at its operating point during the RF run. It is made small for the
 * wake-up, which starts from power-down, so that R1 does not load the filters toward VSS.
 Vpd pd_src 0 PWL(0 {vdd} 1 {vdd})
 Rpd pd_src pd_n 200
-Vg1 g1 0 0
-XS1 ina pd_n frep 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS2 inb pd_n fdet 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS3 ina g1 fdet 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XS4 inb g1 frep 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xchop vdd 0 0 pd_n fdet frep ina inb acardet_chopper
 XR1P ina vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR1N inb vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
 Cvg vg 0 10n

@@ -560,7 +560,7 @@ with the corner's netlists (the core extracted, the amplifier as a schematic):
 |---|---|---|
 | N_SLOPE | n, from n Vt = d V(filter) / d ln IB | core, DC sweep of the bench's bias from 0.9 to 1.1 uA (benches/model_core.sp) |
 | ALPHA | the tap divider at 2.4 GHz | core, AC: V(DET) / V(RF) |
-| LOADING | L, the loaded shift over n Vt ln I0(...) | core, transient at 30 mVrms against zero amplitude with the same step, the filters loaded by the chopper switches and R1 as in the macro |
+| LOADING | L, the loaded shift over n Vt ln I0(...) | core, transient at 30 mVrms against zero amplitude with the same step, the filters loaded by the chopper cell held in phase 0 and by R1, as in the macro |
 | V_FILTER, V_OFF | the filters' level, active and in power-down | core, operating point and the start of the wake-up transient |
 | T_BIAS, SLEW_FILTER, TAU_FILTER | the recharge after PD_N rises: delay, slope from 20% to 60% of the swing, and the tail from 10 mV to 1 mV | core, wake-up transient with no RF |
 | GAIN, OFFSET | closed-loop gain from ideal sources at the filters' level (half the difference of the two inputs' gains), and OUT - VREF with equal inputs | amplifier biased by the core, DC (benches/model_amp.sp) |
