@@ -7,6 +7,7 @@ import sys
 
 from measure import MeasureError, edges, read_table, sample, short_phases, state_reading
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
 VRMS = 0.030  # the core's shift is taken here, and the model row compares here
 VREF = 0.36  # as bench_env.inc sets it
@@ -144,17 +145,20 @@ def run_deck(name, env, parameters=None):
     return finish_deck(start_deck(name, env, parameters))
 
 
-def run_model(env, parameters):
-    folder = env["SIGNOFF_DIR"]
-    binary = os.path.join(folder, "model_tester.vvp")
+def run_model(folder, parameters, names=("reading_mv", "gain_v2", "t_wake_us"), label="model_tester", timeout=None):
+    """The figures that the model's tester prints, compiled with parameters and run in folder."""
+    binary = os.path.join(folder, f"{label}.vvp")
     command = ["iverilog", "-g2012", "-o", binary]
     command += [f"-Pmodel_tester.{key}={value!r}" for key, value in parameters.items()]
-    command += [os.path.abspath(path) for path in SOURCES]
+    command += [os.path.join(ROOT, path) for path in SOURCES]
     for step in (command, ["vvp", "-n", binary]):
-        result = subprocess.run(step, cwd=folder, capture_output=True, text=True)
+        try:
+            result = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=timeout)
+        except subprocess.TimeoutExpired as error:
+            raise MeasureError(f"{step[0]}: {error}") from None
         if result.returncode != 0 or "Error" in result.stdout:
             raise MeasureError(f"{step[0]} failed: {(result.stdout + result.stderr).strip()[:300]}")
-    return figures(result.stdout, ["reading_mv", "gain_v2", "t_wake_us"])
+    return figures(result.stdout, list(names))
 
 
 def main(argv):
@@ -201,7 +205,7 @@ def main(argv):
             "TAU_AMP": amp["tau_amp_ns"] * 1e-9, "IDD_ON": amp["idd_on_ua"] * 1e-6,
             "IDD_OFF": max(amp["idd_off_ua"], 0.0) * 1e-6, "VRMS": level,
         }
-        model = run_model(env, parameters)
+        model = run_model(env["SIGNOFF_DIR"], parameters)
 
         # the transistors' reading, by the same half-difference with the zero subtracted
         finish_deck(reference_run)

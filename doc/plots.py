@@ -3,13 +3,13 @@ import argparse
 import datetime
 import os
 import re
-import subprocess
 import sys
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 from measure import NOMINAL_GAIN, MeasureError, column, edges, read_table, square_law_error  # noqa: E402
-from model import SOURCES, figures  # noqa: E402
+import model as model_bench  # noqa: E402
+from model import figures  # noqa: E402
 
 CONFIG = "signoff/acardet.toml"
 CORNERS = ("tt", "ss_cold", "ff_hot")
@@ -197,20 +197,9 @@ def wakeup_data(spec):
 
 def run_model(parameters, temp_c, folder, label):
     """gain_v2 of the model's tester with the corner's parameters at temp_c."""
-    binary = os.path.join(folder, f"{label}.vvp")
-    command = ["iverilog", "-g2012", "-o", binary]
-    command += [f"-Pmodel_tester.{name}={value!r}" for name, value in {**parameters, "TEMP_C": temp_c}.items()]
-    command += [os.path.join(ROOT, path) for path in SOURCES]
-    for step in (command, ["vvp", "-n", binary]):
-        try:
-            result = subprocess.run(step, cwd=folder, capture_output=True, text=True, timeout=60)
-        except (OSError, subprocess.TimeoutExpired) as error:
-            raise PlotError(f"{step[0]}: {error}") from None
-        if result.returncode != 0 or "Error" in result.stdout:
-            raise PlotError(f"{step[0]} failed: {(result.stdout + result.stderr).strip()[:300]}")
     try:
-        return figures(result.stdout, ["gain_v2"])["gain_v2"]
-    except MeasureError as error:
+        return model_bench.run_model(folder, {**parameters, "TEMP_C": temp_c}, ["gain_v2"], label, timeout=60)["gain_v2"]
+    except (MeasureError, OSError) as error:
         raise PlotError(f"model at {label}: {error}") from None
 
 
