@@ -1,21 +1,3 @@
-# ACARDET build and tests.
-#   make           build everything that the benches use (the sequencer for ngspice's d_cosim)
-#   make demo      the main job: the whole chain (macro + sequencer) at the typical corner, reading printed
-#   make test      what CI runs: unit tests, the sequencer's Icarus bench, then sign-off on every
-#                  configuration in signoff/, and the pending list
-#   make rtl       compile the sequencer for d_cosim (Icarus): build/rtl/acardet_seq.vvp
-#   make test-rtl  the sequencer's self-checking Icarus bench
-#   make rtl-bench both Icarus benches (the sequencer alone, and with the real-number model), summed as
-#                  signoff's rtl bench reads them
-#   make unit      the tests of the project's measurement code (benches/measure.py)
-#   make crossings each block's shortest bench at the crossings of the operating range (not in CI)
-#   make layout    draw the core with Magic: build/layout/acardet_core.gds
-#   make layout-png  the picture of the drawn core, doc/acardet_core_layout.png
-#   make flow      the sequencer through the stock OpenROAD flow (sky130hd), work in build/flow
-#   make clip      the model against the transistors at 100 mVrms, and the highest unclipped level (not in CI)
-#   make datasheet-plots  the datasheet's curves (doc/*.png) from a signoff run's spec folder
-#   make clean     remove build/
-
 IVERILOG ?= iverilog
 VVP      ?= vvp
 PYTHON   ?= python3
