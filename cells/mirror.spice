@@ -14,7 +14,7 @@ XMPK CO PD_N VDD VDD sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 
 * detector branch, 1 uA
 XM2  YD B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM2C IB_DET CO YD VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58      ; cascode 4/1: output resistance for 1 uA
-* replica branch, 1 uA, interleaved with the detector branch in layout
+* replica branch, 1 uA, on the other side of the input device from the detector branch
 XM3  YR B VDD VDD sky130_fd_pr__pfet_01v8_lvt w=5 l=10 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XM3C IB_REP CO YR VDD sky130_fd_pr__pfet_01v8_lvt w=4 l=1 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * amplifier branch, 2 uA: two units
