@@ -22,15 +22,16 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# cut with its landing pads; a list of cuts stacks them
-array set cut {mcon {locali 0.17 0.33 metal1 0.29} via1 {metal1 0.26 0.32 metal2 0.32}
-               via2 {metal2 0.28 0.38 metal3 0.5} via3 {metal3 0.32 0.5 metal4 0.38}}
-proc via {kinds x y} {
+# cut with its landing pads, count cuts a side; a list of cuts stacks them
+array set cut {mcon {locali 0.17 0.33 metal1 0.29 0.36} via1 {metal1 0.26 0.32 metal2 0.32 0.32}
+               via2 {metal2 0.28 0.38 metal3 0.5 0.4} via3 {metal3 0.32 0.5 metal4 0.38 0.4}}
+proc via {kinds x y {count 1}} {
     foreach kind $kinds {
-        lassign $::cut($kind) below size padbelow above padabove
-        square $below $x $y $padbelow
-        square $above $x $y $padabove
-        square $kind $x $y $size
+        lassign $::cut($kind) below size padbelow above padabove pitch
+        set grow [expr {($count - 1) * $pitch}]
+        square $below $x $y [expr {$padbelow + $grow}]
+        square $above $x $y [expr {$padabove + $grow}]
+        square $kind $x $y [expr {$size + $grow}]
     }
 }
 
@@ -220,37 +221,53 @@ foreach row {0 1} y [list [expr {$yd + 2.13}] [expr {$yd - 2.13}]] {
     foreach side [lindex $arrangement $row] x {-2.52 -0.84 0.84 2.52} {
         place diode $x $y
         rect locali [expr {$x - 0.925}] [expr {$y - 1.4}] [expr {$x - 0.185}] [expr {$y + 1.1}]
-        switch $side {
-            dummy { rect metal1 [expr {$x - 0.385}] [expr {$y - 1.655}] [expr {$x + 0.385}] [expr {$y + 1.735}] }
-            A {
-                via via1 [expr {$x + 0.27}] [expr {$y + 0.5}]
-                wire metal2 -3.8 [expr {$y + 0.5}] [expr {$x + 0.27}] [expr {$y + 0.5}]
-            }
-            B {
-                via via1 [expr {$x + 0.27}] [expr {$y - 0.7}]
-                wire metal2 [expr {$x + 0.27}] [expr {$y - 0.7}] 3.8 [expr {$y - 0.7}]
-            }
+        if {$side eq "dummy"} {
+            rect metal1 [expr {$x - 0.385}] [expr {$y - 1.655}] [expr {$x + 0.385}] [expr {$y + 1.735}]
         }
     }
 }
-wire metal2 -3.8 56.7 -3.8 [expr {$yd + 2.63}]
-wire metal2 3.8 57.5 3.8 [expr {$yd + 1.43}]
-via mcon 3.36 $yd
-wire metal1 3.36 $yd 4.6 $yd
-via {via1 via2} 4.6 $yd
-wire metal3 4.6 $yd 5.5 $yd 0.5
+
+# drains leave the array on their own metal1, the top row upward and the bottom row downward, so
+# that no wire passes over a foreign gate
+foreach {xdrain xbus} {-0.57 -3.8 1.11 3.8} {
+    wire metal1 $xdrain [expr {$yd + 3.8}] $xdrain 71.0 0.23
+    via via1 $xdrain 71.0
+    wire metal2 $xdrain 71.0 $xbus 71.0
+}
+wire metal1 -0.57 [expr {$yd - 3.6}] -0.57 61.0 0.23
+via via1 -0.57 61.0
+wire metal2 -0.57 61.0 3.8 61.0
+wire metal1 1.11 [expr {$yd - 3.6}] 1.11 60.4 0.23
+wire metal1 1.11 60.4 -3.8 60.4
+via via1 -3.8 60.4
+wire metal2 -3.8 56.7 -3.8 71.0
+wire metal2 3.8 57.5 3.8 71.0
+
+# two ground ties of the substrate ring, each to the replica tap's bottom plate
+foreach y [list [expr {$yd - 2.13}] [expr {$yd + 2.13}]] {
+    rect locali 3.275 [expr {$y - 0.345}] 4.195 [expr {$y + 0.345}]
+    via mcon 3.85 $y 2
+    wire metal1 3.85 $y 4.75 $y 0.65
+    via {via1 via2} 4.75 $y 2
+    wire metal3 4.75 $y 5.5 $y 0.9
+}
 
 # taps either side of the diodes, mirrored; the replica's bottom plate joins the ground plate
 place ctap -11.0 $yd
 place ctap 11.0 $yd h
+set ystrap [expr {$yd - 6.75}]
 foreach {xt xdet} {-8.1 -3.8 8.1 3.8} {
-    rect metal4 [expr {$xt - 0.4}] [expr {$yd - 7.0}] [expr {$xt + 0.4}] [expr {$yd - 4.5}]
-    via {via3 via2} $xt [expr {$yd - 6.6}]
-    wire metal2 $xt [expr {$yd - 6.6}] $xdet [expr {$yd - 6.6}]
+    rect metal4 [expr {$xt - 0.45}] [expr {$ystrap - 0.45}] [expr {$xt + 0.45}] [expr {$yd - 4.5}]
+    via {via3 via2} $xt $ystrap 2
+    wire metal2 $xt $ystrap $xdet $ystrap
 }
 rect metal3 16.0 59.0 18.5 61.2
-square metal3 -11.0 [expr {$yd + 4.0}] 1.0
-pin RF metal3 -11.0 [expr {$yd + 4.0}]
+
+# bottom-plate tabs above the top plates, so that a via stack dropped on the RF pin stays clear of DET
+foreach x {-11.0 11.0} {
+    rect metal3 [expr {$x - 1.0}] 71.0 [expr {$x + 1.0}] 72.5
+}
+pin RF metal3 -11.0 72.0
 
 # filter capacitors side by side, mirrored, bottom plates joined on metal3
 set ycf 39.0
