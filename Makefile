@@ -13,15 +13,12 @@ all: rtl
 
 rtl: $(BUILD)/rtl/acardet_seq.vvp
 
-# The module's defaults (SETTLE 600, PHASE 180 cycles: 12 us and 3.6 us at the fastest tester clock,
-# 50 MHz) are the ones built for the benches.
 $(BUILD)/rtl/acardet_seq.vvp: rtl/acardet_seq.sv | $(BUILD)/rtl
 	$(IVERILOG) -g2012 -o $@ rtl/acardet_seq.sv
 
 $(BUILD)/rtl/tb_acardet_seq.vvp: tests/rtl/tb_acardet_seq.sv tests/rtl/bench_cases.svh rtl/acardet_seq.sv | $(BUILD)/rtl
 	$(IVERILOG) -g2012 -I tests/rtl -o $@ tests/rtl/tb_acardet_seq.sv rtl/acardet_seq.sv
 
-# The bench exits non-zero on any failure; its last line is "N passed, M failed".
 test-rtl: $(BUILD)/rtl/tb_acardet_seq.vvp
 	$(VVP) -n $(BUILD)/rtl/tb_acardet_seq.vvp
 
@@ -34,20 +31,20 @@ rtl-bench:
 demo: rtl layout
 	$(SIGNOFF) sim signoff/acardet.toml chain --corner tt --out $(BUILD)/demo
 
-# Every configuration, whole and side by side, each into its own log, printed when all have ended; a
-# FAIL or ERROR in any fails the target. The list of open items is printed either way.
+# Each configuration runs into its own log, printed when all have ended, so that the side-by-side
+# runs do not interleave their output.
 signoff: rtl layout
 	@pids=""; for config in $(CONFIGS); do \
 		$(SIGNOFF) run $$config > $(BUILD)/$$(basename $$config .toml).signoff.log 2>&1 & pids="$$pids $$!"; \
 	done; \
 	status=0; for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).signoff.log; done; \
-	echo "--- signoff/pending: what is not met or not built yet"; cat signoff/pending; \
+	echo "Open items (signoff/pending):"; cat signoff/pending; \
 	exit $$status
 
 test: unit test-rtl signoff
 
-# The corners of signoff/crossings/corners.toml; the figures land in build/crossings/*/spec/table.md.
+# CROSSINGS must name every corner of signoff/crossings/corners.toml.
 CROSSINGS := ss_cold_hv,ff_hot_lv,ss_cold_low_rc,ff_hot_high_rc,tt_low_rc,tt_high_rc
 
 crossings: rtl layout
@@ -71,12 +68,11 @@ layout-png: $(BUILD)/layout/acardet_core.gds
 flow:
 	bash flow/run.sh
 
-# The figures land in build/clip/spec/table.md and in each corner's command.log.
 clip: layout
 	$(SIGNOFF) sim signoff/clip/acardet_clip.toml clip --corner tt,ss_cold,ff_hot --out $(BUILD)/clip
 
-# The date printed on the curves is the run's, from its table.md, so that one run always draws the same
-# pictures; a copied spec folder needs RUN_DATE.
+# The curves carry the run's date, taken from its table.md, so that one run always draws the same
+# pictures. A copied spec folder loses that date and needs RUN_DATE.
 SPEC_FOLDER ?= $(BUILD)/signoff/acardet/spec
 RUN_DATE    ?= $(shell date -r $(SPEC_FOLDER)/table.md +%F 2>/dev/null)
 

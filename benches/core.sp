@@ -11,19 +11,18 @@ ACARDET core: differential filter output over Vrms^2 at 30 mVrms, 2.4 GHz
 .csparam t_stop={2*t_state}
 .csparam t_step={0.05/(frf_ghz*1e9)}
 
-* rf line, on and then at zero amplitude with the same step
+* rf line, on and then off at the same step
 Vlvl lvl 0 PWL(0 {vrms_mv} {t_state} {vrms_mv} {t_state + 1n} 0)
 Vfghz fghz 0 {frf_ghz}
 Brf emf 0 V = 2*sqrt(2)*1e-3*v(lvl)*sin(2*pi*1e9*v(fghz)*time)
 Rsrc emf rf 50
 Rline rf 0 50
 
-* what follows each filter in the macro: chopper switches in phase 0, amplifier input resistors
-* and the op-amp's bias diode on IB_AMP
-* The inputs' virtual short is node vg, held at its operating point by Cvg (tau 2.5 ms against a
-* 7 us run), so the filters see R1 to a fixed level with no DC current, as in the macro.
+* power-down pin
 Vpd pd_src 0 {vdd}
 Rpd pd_src pd_n 200
+
+* macro load: chopper in phase 0, amplifier input resistors, op-amp bias diode
 Vg1 g1 0 0
 XS1 ina pd_n frep 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XS2 inb pd_n fdet 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -31,6 +30,8 @@ XS3 ina g1 fdet 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.5
 XS4 inb g1 frep 0 sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XR1P ina vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR1N inb vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
+* Cvg holds the virtual short vg at its operating point (tau 2.5 ms against a 7 us run), so the
+* filters see R1 to a fixed level with no DC current, as in the macro.
 Cvg vg 0 10n
 XMB1 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -1,11 +1,10 @@
 ACARDET output headroom: zero-RF OUT in both chopper phases against the ceiling and floor of OUT
-* After the two readings the bench's VREF source is pushed above and below the swing, so each mismatch
-* sample is judged against its own clip levels. VREF below VSS is a stimulus of this bench alone: the n-well
-* under the VREF-side resistors is modelled as a capacitance, so no junction conducts as it would on silicon.
 .include benches/macro.inc
 .include benches/bench_env.inc
 
 .param t_pd=0.5u t_chop=10.5u t_high=14.5u t_low=17.5u t_stop=20.5u t_read=1u
+* VREF below VSS is a stimulus of this bench alone. The n-well under the VREF-side resistors is modelled
+* as a capacitance, so no junction conducts as it would on silicon.
 .param vref_high=1.1 vref_low=-0.3
 .csparam t_chop={t_chop}
 .csparam t_high={t_high}
@@ -31,14 +30,14 @@ Xdut vdd 0 rf ibias vref_pin pd_n chop out acardet
 .control
 save out
 
-* VREF pushed up, then down, in 10 ns
+* VREF pushed above and then below the swing, so that each mismatch sample finds its own clip levels
 let vnom = @vref[dc]
 let t_up = t_high + 10n
 let t_down = t_low + 10n
 alter @vref[pwl] = [ 0 $&vnom $&t_high $&vnom $&t_up $&vref_high $&t_low $&vref_high $&t_down $&vref_low ]
 tran 10n $&t_stop 0 10n
 
-* each level over the last microsecond before the next change
+* each level, over the last 1 us before the next change
 let a0 = t_chop - t_read
 let b0 = t_high - t_read
 let c0 = t_low - t_read
@@ -48,6 +47,7 @@ meas tran out_b avg v(out) from=$&b0 to=$&t_high
 meas tran out_ceiling avg v(out) from=$&c0 to=$&t_low
 meas tran out_floor avg v(out) from=$&f0 to=$&t_stop
 
+* least gap to a clip level
 let gap = out_ceiling - out_a
 if out_ceiling - out_b < gap
   let gap = out_ceiling - out_b

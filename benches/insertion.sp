@@ -1,19 +1,22 @@
 ACARDET tap insertion loss, 1.5 to 3.0 GHz, active and powered down (.sp)
-* The 50 Ohm through line between port 1 and port 2 (50 Ohm each) with the macro's tap on it; the macro is
-* biased as in use (IBIAS sink, VREF, 10 pF || 10 kOhm load), CHOP at 0. il = max of -20 log10 |S21| over 16
-* points from 1.5 to 3.0 GHz, first with PD_N high, then with PD_N low.
 .include benches/macro.inc
 .include benches/bench_env.inc
+
+* 50 Ohm ports on the line
 Vp1 p1 0 dc 0 ac 1 portnum 1 z0 50
 Vp2 p2 0 dc 0 ac 0 portnum 2 z0 50
 Rl1 p1 rf 1m
 Rl2 rf p2 1m
+
+* tester
 Vpd pd_src 0 {vdd}
 Rpd pd_src pd_n 200
 Vchop chop_src 0 0
 Rchop chop_src chop 200
+
 Xdut vdd 0 rf ibias vref_pin pd_n chop out acardet
 .control
+* worst loss over the band, active and then powered down
 sp lin 16 1.5g 3g
 let il = -20*log10(abs(s_2_1))
 let il_on_db = vecmax(il)

@@ -139,7 +139,7 @@ def supply_current(i_vdd, i_pin, v_pin, vdd):
     return value
 
 
-# --- the benches ---
+# benches
 
 def states(table, windows, window_s):
     """{(level, ghz, chop state): mean OUT over the last window_s of each whole phase}, the last such phase."""
@@ -192,12 +192,11 @@ def bench_chain(table):
     on, zero = (levels[1], ghz), (0, zero_ghz)
     value = state_reading(found, *on, zero)
     vrms = levels[1] * 1e-3
-    # Wake-up: from en until OUT last enters +-2% of the RF's change of the settled phase-0 output.
+    # wake-up, from en until OUT last enters 2% of the RF's change around the settled phase-0 output
     first = windows[0]
     settled, change = found[on + (0,)], found[on + (0,)] - found[zero + (0,)]
     t_wake = wake_time(time, out, t_en, first[1] - WINDOW_S, settled, WAKE_BAND * abs(change))
-    # Phase length: OUT must have settled before each reading window, so the two halves of the window
-    # before it and of the window itself agree within the same 2% of the RF's change.
+    # phase drift, the last half of each reading window against the last half of the window before it
     drift = max(abs(window_mean(time, out, stop - WINDOW_S / 2, stop) - window_mean(time, out, stop - 1.5 * WINDOW_S, stop - WINDOW_S))
                 for _, stop, _ in windows)
     return {"gain_v2": conversion_gain(value, vrms), "reading_mv": value * 1e3, "t_wake_us": t_wake * 1e6,

@@ -17,14 +17,15 @@ Vac emf emf_rf DC 0 AC 1
 Rsrc emf rf 50
 Rline rf 0 50
 
-* the chopper held in phase 0, amplifier input resistors and the op-amp's bias diode
-* Cvg holds the inputs' virtual short at its operating point during the RF run. It is made small for the
-* wake-up, which starts from power-down, so that R1 does not load the filters toward VSS.
+* power-down pin
 Vpd pd_src 0 PWL(0 {vdd} 1 {vdd})
 Rpd pd_src pd_n 200
+
+* macro load: chopper in phase 0, amplifier input resistors, op-amp bias diode
 Xchop vdd 0 0 pd_n fdet frep ina inb acardet_chopper
 XR1P ina vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR1N inb vg 0 sky130_fd_pr__res_high_po w=0.35 l=501.6
+* Cvg holds the virtual short vg at its operating point during the RF run.
 Cvg vg 0 10n
 XMB1 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMB2 ib_amp ib_amp 0 0 sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -55,6 +56,7 @@ let alpha = mag(v(xdut.det))/mag(v(rf))
 echo "alpha = $&alpha"
 
 * wake-up from power-down, no RF
+* Cvg is made small so that R1 does not load the filters toward VSS, because the run starts from power-down.
 alter cvg = 1f
 let t_rise = t_pd + 0.5n
 alter @vpd[pwl] = [ 0 0 $&t_pd 0 $&t_rise $&vdd_v ]
@@ -64,7 +66,7 @@ set wr_singlescale
 set wr_vecnames
 wrdata core_wake.dat fdet frep pd_n
 
-* rectified shift at 30 mVrms: RF on, then at zero amplitude with the same step
+* rectified shift at 30 mVrms, RF on and then off at the same step
 alter cvg = 10n
 alter @vpd[pwl] = [ 0 $&vdd_v 1 $&vdd_v ]
 let t_off = t_state + 1n

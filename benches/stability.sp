@@ -1,10 +1,4 @@
 ACARDET stability: loop gain of the gain-of-10 difference amplifier in its own network
-* Tian probe (a 0 V source in series plus a current source, two AC runs) between the op-amp's output and
-* acardet_amp_net, the network of cells/amp.spice. Each input is driven as by its detector filter through
-* the chopper: the diode's rd (36 kOhm), Rf and Cf, then the closed switch (4 kOhm).
-* pm_deg is the least phase margin over every unity-gain crossing; a0_db is the loop gain over the
-* feedback factor at 10 Hz, the op-amp's gain in place and loaded.
-
 .include cells/opamp.spice
 .include cells/amp.spice
 
@@ -15,7 +9,7 @@ VDD vdd 0 {vdd}
 VPD pd_n 0 {vdd}
 IIB vdd ib 2u
 
-* detector filters and chopper switches
+* detector filters (rd, Rf, Cf) and closed chopper switches
 VDA da 0 0.45
 RDA da fa0 36k
 XRFA fa0 fa 0 sky130_fd_pr__res_high_po w=0.35 l=59.34
@@ -31,7 +25,7 @@ RSB fb inb 4k
 VVR vr 0 0.36
 RVR vr vref 100
 
-* op-amp and network, the probe between them
+* op-amp and network, the Tian probe between them
 XOP vdd 0 inp inn oa ib pd_n acardet_opamp
 XNET 0 ina inb inp inn vref out acardet_amp_net
 VI oa out dc 0 ac {vac}
@@ -40,7 +34,7 @@ RL out 0 10k
 CL out 0 10p
 
 .control
-* run 1: voltage injection; run 2: current injection
+* voltage injection, then current injection
 ac dec 40 1 1e9
 alterparam vac=0
 alterparam iac=1
@@ -58,7 +52,7 @@ let tph = 180/pi*cph(tl)
 let fr = real(ac1.frequency)
 let bdb = db(ac1.v(inn)/ac1.v(out))
 
-* every unity-gain crossing, rising or falling; the least phase margin
+* least phase margin over every unity-gain crossing, rising or falling
 let n = length(tdb)
 let ncross = 0
 let pmmin = 1e3
@@ -92,7 +86,7 @@ else
   let ugf = fc1/1e6
   echo "pm_deg = $&pmmin"
   echo "ugf_mhz = $&ugf"
-  * gain margin: first crossing of -180 deg above the unity-gain frequency
+  * gain margin at the first -180 deg crossing above the unity-gain frequency
   let k = kc
   let gmx = -1
   while k < n
@@ -109,7 +103,7 @@ else
   end
 end
 
-* op-amp gain in place at 10 Hz: loop gain over feedback factor
+* op-amp gain in place at 10 Hz, the loop gain over the feedback factor
 let k10 = 40
 let a0 = tdb[k10] - bdb[k10]
 echo "a0_db = $&a0"

@@ -3,17 +3,16 @@ XOP VDD VSS INP INN OUT IB PD_N acardet_opamp
 XNET VSS INA INB INP INN VREF OUT acardet_amp_net
 .ends acardet_amp
 
-* R1 one res_high_po unit of 500 kOhm, R2 ten in series, so the ratio holds heads included. Along R2 the
-* body capacitance is a distributed delay at the 1 MHz crossover that no single capacitor across R2 can
-* cancel: the 7 units nearest the driven end sit in an n-well tied to that end instead.
 .subckt acardet_amp_net VSS INA INB INP INN VREF OUT
 
 * inverting side
-XR1N INB INN VSS sky130_fd_pr__res_high_po w=0.35 l=501.6      ; R1, 500 kOhm at tt
+XR1N INB INN VSS sky130_fd_pr__res_high_po w=0.35 l=501.6      ; R1 one unit of 500 kOhm at tt, R2 ten in series, so the ratio holds heads included
 XR2N1 INN N1 VSS sky130_fd_pr__res_high_po w=0.35 l=501.6      ; R2 units 1 to 3 over the substrate
 XR2N2 N1 N2 VSS sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2N3 N2 N3 VSS sky130_fd_pr__res_high_po w=0.35 l=501.6
-XR2N4 N3 N4 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6       ; R2 units 4 to 10 in the n-well on OUT: 7 of 10 gave the flattest feedback factor
+* R2's body capacitance is a distributed delay at the 1 MHz crossover that no single capacitor across R2
+* can cancel, so the units nearest OUT sit in an n-well tied to OUT instead.
+XR2N4 N3 N4 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6       ; R2 units 4 to 10 in the n-well on OUT, since 7 of 10 gave the flattest feedback factor
 XR2N5 N4 N5 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2N6 N5 N6 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2N7 N6 N7 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6

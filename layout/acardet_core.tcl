@@ -1,4 +1,4 @@
-# acardet_core from the kit's device generators; run from build/layout (see the Makefile)
+# acardet_core from the kit's device generators
 
 # drawing helpers, in um
 proc place {cell x y {orient 0}} {
@@ -22,7 +22,7 @@ proc square {layer x y size} {
     rect $layer [expr {$x - $h}] [expr {$y - $h}] [expr {$x + $h}] [expr {$y + $h}]
 }
 
-# cut with its landing pads, count cuts a side; a list of cuts stacks them
+# via with its landing pads, count cuts a side, stacked for a list of kinds
 array set cut {mcon {locali 0.17 0.33 metal1 0.29 0.36} via1 {metal1 0.26 0.32 metal2 0.32 0.32}
                via2 {metal2 0.28 0.38 metal3 0.5 0.4} via3 {metal3 0.32 0.5 metal4 0.38 0.4}}
 proc via {kinds x y {count 1}} {
@@ -41,7 +41,7 @@ proc pin {name layer x y} {
     port make
 }
 
-# device cells; the diode unit has its gate joined to its drain
+# device cells, the diode unit with its gate on its drain
 proc unit {name device params {extra {}}} {
     load $name
     box values 0 0 0 0
@@ -252,7 +252,7 @@ foreach y [list [expr {$yd - 2.13}] [expr {$yd + 2.13}]] {
     wire metal3 4.75 $y 5.5 $y 0.9
 }
 
-# taps either side of the diodes, mirrored; the replica's bottom plate joins the ground plate
+# taps either side of the diodes, mirrored, the replica's bottom plate on the ground plate
 place ctap -11.0 $yd
 place ctap 11.0 $yd h
 set ystrap [expr {$yd - 6.75}]

@@ -1,10 +1,10 @@
 `timescale 1ns/1ps
 
-// SETTLE and PHASE are sized for the fastest tester clock, 50 MHz: a slower clock only lengthens
-// the waits.
+// SETTLE and PHASE are sized for the fastest tester clock (50 MHz), because a slower clock only
+// lengthens the waits.
 module acardet_seq #(
     parameter int SETTLE = 600,  // 12 us at 50 MHz, above the 10 us wake-up limit
-    parameter int PHASE  = 180   // 3.6 us at 50 MHz: the amplifier settles and is read
+    parameter int PHASE  = 180   // 3.6 us at 50 MHz, for the amplifier to settle and be read
 ) (
     input  logic clk,
     input  logic rst_n,
@@ -41,7 +41,7 @@ module acardet_seq #(
             // synchroniser on en's release
             sync <= {sync[0], 1'b1};
 
-            // counter: settle, then ready; then chop toggles every PHASE cycles
+            // settle count, then chop phases
             if (sync[1]) begin
                 if (!ready) begin
                     if (count == W'(SETTLE - 1)) begin

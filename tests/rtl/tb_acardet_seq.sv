@@ -2,105 +2,105 @@
 
 module tb_acardet_seq;
 
-    localparam int NDUT = 3;
-    localparam int TCLK = 20;  // ns, 50 MHz
-    localparam int SET_A = 7,  PH_A = 3;
-    localparam int SET_B = 3,  PH_B = 9;
-    localparam int SET_D = 600, PH_D = 180;  // the module's defaults
+    localparam int COPIES   = 3;
+    localparam int CLOCK_NS = 20;  // 50 MHz
+    localparam int SETTLE_A = 7,  PHASE_A = 3;
+    localparam int SETTLE_B = 3,  PHASE_B = 9;
+    localparam int SETTLE_DEFAULT = 600, PHASE_DEFAULT = 180;  // the module's defaults
 
-    function automatic int set_of(input int k);
-        return (k == 0) ? SET_A : (k == 1) ? SET_B : SET_D;
+    function automatic int settle_of(input int k);
+        return (k == 0) ? SETTLE_A : (k == 1) ? SETTLE_B : SETTLE_DEFAULT;
     endfunction
 
-    function automatic int ph_of(input int k);
-        return (k == 0) ? PH_A : (k == 1) ? PH_B : PH_D;
+    function automatic int phase_of(input int k);
+        return (k == 0) ? PHASE_A : (k == 1) ? PHASE_B : PHASE_DEFAULT;
     endfunction
 
     // inputs start unknown, as at power-up
     logic clk;
     logic rst_n;
     logic en;
-    logic clk_on;
+    logic clock_on;
 
-    logic [2:0] o [NDUT];  // {pd_n, ready, chop} of each copy
+    logic [2:0] outputs [COPIES];  // {pd_n, ready, chop} of each copy
 
-    acardet_seq #(.SETTLE(SET_A), .PHASE(PH_A)) dut_a (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(o[0][2]), .ready(o[0][1]), .chop(o[0][0]));
-    acardet_seq #(.SETTLE(SET_B), .PHASE(PH_B)) dut_b (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(o[1][2]), .ready(o[1][1]), .chop(o[1][0]));
-    acardet_seq dut_d (
-        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(o[2][2]), .ready(o[2][1]), .chop(o[2][0]));
+    acardet_seq #(.SETTLE(SETTLE_A), .PHASE(PHASE_A)) dut_a (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(outputs[0][2]), .ready(outputs[0][1]), .chop(outputs[0][0]));
+    acardet_seq #(.SETTLE(SETTLE_B), .PHASE(PHASE_B)) dut_b (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(outputs[1][2]), .ready(outputs[1][1]), .chop(outputs[1][0]));
+    acardet_seq dut_default (
+        .clk(clk), .rst_n(rst_n), .en(en), .pd_n(outputs[2][2]), .ready(outputs[2][1]), .chop(outputs[2][0]));
 
     // clock, resting low while stopped
     // Outputs are sampled 1 ns after a rising edge and stimulus moves 5 ns after it, so no sample
     // races an edge.
     initial begin
         clk = 1'b0;
-        clk_on = 1'b0;
+        clock_on = 1'b0;
     end
     always begin
-        #(TCLK / 2);
-        if (clk_on) clk = ~clk;
+        #(CLOCK_NS / 2);
+        if (clock_on) clk = ~clk;
     end
 
     task automatic stop_clock();
-        if (clk_on) begin
+        if (clock_on) begin
             if (clk) @(negedge clk);
-            clk_on = 1'b0;
+            clock_on = 1'b0;
         end
     endtask
 
     task automatic start_clock();
-        clk_on = 1'b1;
+        clock_on = 1'b1;
     endtask
 
     // bookkeeping
     `include "bench_cases.svh"
-    int n_unknown = 0;
+    int unknown_count = 0;
 
-    function automatic bit known(input logic [2:0] v);
-        return (v ^ v) === 3'b000;
+    function automatic bit known(input logic [2:0] value);
+        return (value ^ value) === 3'b000;
     endfunction
 
     // unknown outputs from the first reset on
     task automatic sample_unknowns();
         if (reset_seen)
-            for (int k = 0; k < NDUT; k++)
-                if (!known(o[k])) begin
-                    n_unknown++;
-                    expect_true(1'b0, $sformatf("copy %0d output unknown: %b", k, o[k]));
+            for (int k = 0; k < COPIES; k++)
+                if (!known(outputs[k])) begin
+                    unknown_count++;
+                    expect_true(1'b0, $sformatf("copy %0d output unknown: %b", k, outputs[k]));
                 end
     endtask
 
     // every copy in power-down
     task automatic expect_all_off(input string what);
         sample_unknowns();
-        for (int k = 0; k < NDUT; k++)
-            expect_true(o[k] === 3'b000, $sformatf("%s: copy %0d outputs %b, not 000", what, k, o[k]));
+        for (int k = 0; k < COPIES; k++)
+            expect_true(outputs[k] === 3'b000, $sformatf("%s: copy %0d outputs %b, not 000", what, k, outputs[k]));
     endtask
 
     // expected outputs n edges after the clear's release with en high
     function automatic logic [2:0] expected(input int k, input int n);
-        logic r, c;
-        r = (n >= set_of(k) + 2);
-        c = r ? (((n - set_of(k) - 2) / ph_of(k)) % 2 == 1) : 1'b0;
-        return {1'b1, r, c};
+        logic ready_expected, chop_expected;
+        ready_expected = (n >= settle_of(k) + 2);
+        chop_expected = ready_expected ? (((n - settle_of(k) - 2) / phase_of(k)) % 2 == 1) : 1'b0;
+        return {1'b1, ready_expected, chop_expected};
     endfunction
 
-    // nmax edges from the clear's release, every copy checked at each
-    task automatic run_check(input int nmax, input string what);
-        for (int n = 1; n <= nmax; n++) begin
+    // every copy checked at each edge from the clear's release up to last_edge
+    task automatic run_check(input int last_edge, input string what);
+        for (int n = 1; n <= last_edge; n++) begin
             @(posedge clk);
             #1;
             sample_unknowns();
-            for (int k = 0; k < NDUT; k++)
-                expect_true(o[k] === expected(k, n),
-                    $sformatf("%s: copy %0d at edge %0d: %b, expected %b", what, k, n, o[k], expected(k, n)));
+            for (int k = 0; k < COPIES; k++)
+                expect_true(outputs[k] === expected(k, n),
+                    $sformatf("%s: copy %0d at edge %0d: %b, expected %b", what, k, n, outputs[k], expected(k, n)));
         end
     endtask
 
-    // edges until every copy is ready with chop = 1
-    localparam int N_CHOP1 = SET_D + 2 + 3 * PH_D + 10;  // D: third phase, chop = 1
+    // edges until every copy is ready with chop = 1, the default copy in its third phase
+    localparam int CHOP_HIGH_EDGE = SETTLE_DEFAULT + 2 + 3 * PHASE_DEFAULT + 10;
 
     initial begin
         // reset from power-up unknowns, clock stopped
@@ -125,7 +125,7 @@ module tb_acardet_seq;
 
         begin_case("en low, clock running: no count starts");
         start_clock();
-        for (int n = 0; n < SET_D + 20; n++) begin
+        for (int n = 0; n < SETTLE_DEFAULT + 20; n++) begin
             @(posedge clk);
             #1 expect_all_off("en low, clock running");
         end
@@ -135,14 +135,14 @@ module tb_acardet_seq;
         begin_case("ready rises exactly SETTLE + 2 edges after en; chop 0 then period 2 PHASE");
         @(posedge clk);
         #5 en = 1'b1;
-        #1 for (int k = 0; k < NDUT; k++)
-            expect_true(o[k] === 3'b100, $sformatf("pd_n not at once: copy %0d %b", k, o[k]));
-        run_check(N_CHOP1, "count from en");
+        #1 for (int k = 0; k < COPIES; k++)
+            expect_true(outputs[k] === 3'b100, $sformatf("pd_n not at once: copy %0d %b", k, outputs[k]));
+        run_check(CHOP_HIGH_EDGE, "count from en");
         end_case();
 
         // en dropped while ready and chop are high, clock running
         begin_case("en dropped while ready: ready and chop clear at once (clock running)");
-        expect_true(o[0] === 3'b111 && o[2] === 3'b111, "chop not high before the drop");
+        expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before the drop");
         #4 en = 1'b0;  // 5 ns after the edge
         #1 expect_all_off("1 ns after en fell, before any edge");
         #8 expect_all_off("9 ns after en fell, before any edge");
@@ -152,9 +152,9 @@ module tb_acardet_seq;
         begin_case("en dropped while ready: ready and chop clear at once (clock stopped)");
         @(posedge clk);
         #5 en = 1'b1;
-        run_check(N_CHOP1, "count from en");
+        run_check(CHOP_HIGH_EDGE, "count from en");
         stop_clock();
-        expect_true(o[0] === 3'b111 && o[2] === 3'b111, "chop not high before the drop");
+        expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before the drop");
         #5 en = 1'b0;
         #1 expect_all_off("1 ns after en fell, clock stopped");
         for (int i = 0; i < 20; i++) begin
@@ -165,12 +165,12 @@ module tb_acardet_seq;
         // pd_n follows en with the clock stopped
         begin_case("pd_n follows en at once with the clock stopped; no count without a clock");
         #5 en = 1'b1;
-        #1 for (int k = 0; k < NDUT; k++)
-            expect_true(o[k] === 3'b100, $sformatf("copy %0d %b, expected 100", k, o[k]));
-        #1000 for (int k = 0; k < NDUT; k++)
-            expect_true(o[k] === 3'b100, $sformatf("copy %0d %b after 1 us stopped", k, o[k]));
+        #1 for (int k = 0; k < COPIES; k++)
+            expect_true(outputs[k] === 3'b100, $sformatf("copy %0d %b, expected 100", k, outputs[k]));
+        #1000 for (int k = 0; k < COPIES; k++)
+            expect_true(outputs[k] === 3'b100, $sformatf("copy %0d %b after 1 us stopped", k, outputs[k]));
         start_clock();  // the first edge comes 10 ns later: edge 1 after the release
-        run_check(SET_D + 4, "count from the clock's restart");
+        run_check(SETTLE_DEFAULT + 4, "count from the clock's restart");
         end_case();
 
         // half-clock en low pulse while counting and while ready
@@ -183,16 +183,16 @@ module tb_acardet_seq;
         #5 en = 1'b0;  // low from 5 to 15 ns after the edge: no rising edge inside
         #1 expect_all_off("during the pulse");
         #9 en = 1'b1;
-        run_check(SET_D + 4, "count from the pulse's end");
+        run_check(SETTLE_DEFAULT + 4, "count from the pulse's end");
         end_case();
 
         begin_case("half-clock en low pulse while ready clears ready and chop and restarts");
         run_check_tail();
-        expect_true(o[0] === 3'b111 && o[2] === 3'b111, "chop not high before the pulse");
+        expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before the pulse");
         #4 en = 1'b0;
         #1 expect_all_off("during the pulse");
         #9 en = 1'b1;
-        run_check(SET_D + 4, "count from the pulse's end");
+        run_check(SETTLE_DEFAULT + 4, "count from the pulse's end");
         end_case();
 
         // half-clock en high pulse from power-down
@@ -201,11 +201,11 @@ module tb_acardet_seq;
         #5 en = 1'b0;
         @(posedge clk);
         #15 en = 1'b1;  // high from 5 ns before an edge to 5 ns after it
-        #1 for (int k = 0; k < NDUT; k++)
-            expect_true(o[k] === 3'b100, $sformatf("pd_n not at once: copy %0d %b", k, o[k]));
+        #1 for (int k = 0; k < COPIES; k++)
+            expect_true(outputs[k] === 3'b100, $sformatf("pd_n not at once: copy %0d %b", k, outputs[k]));
         #9 en = 1'b0;
         #1 expect_all_off("after the pulse");
-        for (int n = 0; n < SET_D + 20; n++) begin
+        for (int n = 0; n < SETTLE_DEFAULT + 20; n++) begin
             @(posedge clk);
             #1 expect_all_off("en low after the pulse");
         end
@@ -215,7 +215,7 @@ module tb_acardet_seq;
         begin_case("reset clears every output with the clock running; count restarts");
         @(posedge clk);
         #5 en = 1'b1;
-        run_check(N_CHOP1, "count from en");
+        run_check(CHOP_HIGH_EDGE, "count from en");
         #4 rst_n = 1'b0;
         #1 expect_all_off("1 ns after rst_n fell");
         for (int n = 0; n < 5; n++) begin
@@ -223,45 +223,45 @@ module tb_acardet_seq;
             #1 expect_all_off("rst_n low, clock running");
         end
         #4 rst_n = 1'b1;
-        run_check(SET_D + 4, "count from reset's release");
+        run_check(SETTLE_DEFAULT + 4, "count from reset's release");
         end_case();
 
         // reset with the clock stopped
         begin_case("reset clears every output with the clock stopped");
         run_check_tail();
         stop_clock();
-        expect_true(o[0] === 3'b111 && o[2] === 3'b111, "chop not high before reset");
+        expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before reset");
         #5 rst_n = 1'b0;
         #1 expect_all_off("1 ns after rst_n fell, clock stopped");
         for (int i = 0; i < 10; i++) begin
             #100 expect_all_off("rst_n low, clock stopped");
         end
         #5 rst_n = 1'b1;
-        #1 for (int k = 0; k < NDUT; k++)
-            expect_true(o[k] === 3'b100, $sformatf("copy %0d %b after release, expected 100", k, o[k]));
+        #1 for (int k = 0; k < COPIES; k++)
+            expect_true(outputs[k] === 3'b100, $sformatf("copy %0d %b after release, expected 100", k, outputs[k]));
         start_clock();
-        run_check(SET_D + 4, "count from the clock's restart");
+        run_check(SETTLE_DEFAULT + 4, "count from the clock's restart");
         end_case();
 
         if (failed > 0) $fatal(1, "sequencer bench failed");
         $finish(0);
     end
 
-    // from edge SET_D + 4, every copy ready, on to D's chop = 1 phase
+    // on from edge SETTLE_DEFAULT + 4, every copy ready, to the default copy's chop = 1 phase
     task automatic run_check_tail();
-        for (int n = SET_D + 5; n <= N_CHOP1; n++) begin
+        for (int n = SETTLE_DEFAULT + 5; n <= CHOP_HIGH_EDGE; n++) begin
             @(posedge clk);
             #1;
             sample_unknowns();
-            for (int k = 0; k < NDUT; k++)
-                expect_true(o[k] === expected(k, n),
-                    $sformatf("copy %0d at edge %0d: %b, expected %b", k, n, o[k], expected(k, n)));
+            for (int k = 0; k < COPIES; k++)
+                expect_true(outputs[k] === expected(k, n),
+                    $sformatf("copy %0d at edge %0d: %b, expected %b", k, n, outputs[k], expected(k, n)));
         end
     endtask
 
     final begin
         $display("failures = %0d", failed);
-        $display("reset_unknown = %0d", n_unknown);
+        $display("reset_unknown = %0d", unknown_count);
         $display("%0d passed, %0d failed", passed, failed);
     end
 
