@@ -1,13 +1,16 @@
 ACARDET design-review table
 ===========================
 
-The findings of the three reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
-plan (S1 to S3) and the review of the first cut (V1 to V3). Each row gives the failing case, its severity,
-the fix or the reason for none, and the bench, row, test or recorded run that covers it. Rows are named as
-in signoff/acardet.toml and signoff/acardet_core.toml, figures as in doc/design.md, where each names its run.
+The findings of five reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
+plan (S1 to S3), the review of the first cut (V1 to V3), the review of the signed-off design (its layout
+findings, L1 to L5) and the review of the repaired core (M1 and M2). Each row gives the failing case, its
+severity, the fix or the reason for none, and the bench, row, test or recorded run that covers it. Rows
+are named as in signoff/acardet.toml and signoff/acardet_core.toml, and figures as in doc/datasheet.md and
+doc/verification.md, where each names its run.
 
 Severity: high, a binding row would fail or a figure would be wrong without a check failing; medium, a
-margin, a budget or the run time; low, a stretch row or an estimate.
+margin, a budget, the run time or a figure off by about 1%; low, a stretch row, an estimate or the
+documents alone.
 
 .. list-table::
    :header-rows: 1
@@ -112,7 +115,8 @@ margin, a budget or the run time; low, a stretch row or an estimate.
      - The model's OUT is clamped in each phase to the floor and ceiling simulated on the loaded amplifier
        at that corner; the highest unclipped level is in the datasheet.
      - make clip (outside CI, 2026-12-24): the model against the transistors at 100 mVrms within 0.14%
-       at every corner; highest unclipped level 68 mVrms at ss_cold (doc/design.md, Clip level).
+       at every corner; highest unclipped level 68 mVrms at ss_cold (doc/datasheet.md, Clipping;
+       doc/verification.md).
    * - S3
      - The wake-up figure had no settling band, and the usual reading (2% of OUT's whole step) is some
        20 times too loose.
@@ -129,7 +133,7 @@ margin, a budget or the run time; low, a stretch row or an estimate.
        every PMOS bias unit is 1/2 um, so the ceiling's sigma at ss_cold fell from 67 to 32 mV
        (cells/opamp.spice, benches/bench_env.inc).
      - the project's row output_headroom (bench headroom, 30 fixed-seed samples at tt, ss_cold and
-       ff_hot, mean less 3 sigma at least 120 mV); the runs before and after in doc/design.md; the
+       ff_hot, mean less 3 sigma at least 120 mV); the runs before and after in doc/verification.md; the
        crossings; the datasheet's clip level (make clip).
    * - V2
      - CI took 41 minutes and 227 core-minutes on 8 cores; with the model bench and the extracted core it
@@ -152,3 +156,68 @@ margin, a budget or the run time; low, a stretch row or an estimate.
        of the tolerances at the fixed step move no gain by 0.25% and no square-law error by 0.01 dB; the
        literal tenth-tolerance runs of squarelaw and flatness read 0.52% and 0.81% low under ngspice's
        step control, which is recorded there.
+   * - L1
+     - Magic's sky130A rules place the MIM top plate after metal4, so the extraction counts the metal4
+       over a MIM's own top plate as coupling to its bottom plate (9.5 fF from RF to DET on the tap,
+       about 147 fF on each filter node), which the top plate shields on silicon. The extracted gain
+       reads about 1% high.
+     - medium
+     - The design notes give the correction by hand where they explain the extracted capacitances
+       (doc/design.md, Drawn core). From alpha = Ccp/(Ccp + Cdet), the silicon gain is 0.992, 0.994 and
+       0.990 times the extracted gain at tt, ss_cold and ff_hot, and the filters' extra capacitance moves
+       their settling, not the gain. The datasheet states the factor. The sign-off extraction is not
+       changed.
+     - the hand figure in doc/design.md. No check covers it, since signoff's extraction keeps the
+       capacitance.
+   * - L2
+     - DET reached the tap's top plate through one via3 and one via2, and all four diodes reached VSS
+       through one mcon, one via1 and one via2, so one void would leave a die with no gain, or with its
+       diode sources on the substrate alone.
+     - high
+     - layout/acardet_core.tcl (commit 202a3ee): each tap's top-plate strap reaches its metal2 bus (DET,
+       DETR) through 2 x 2 arrays of via3 and via2, and the diodes' substrate rings have two ground ties,
+       one at each diode row, each of 2 x 2 cuts of mcon, via1 and via2 to the replica tap's bottom plate
+       on VSS.
+     - DRC (the kit's KLayout deck and Magic's full rules), LVS and core_gain in
+       signoff/acardet_core.toml, which show the arrays drawn legally and connected. Nothing covers the
+       redundancy itself, since no check models a void.
+   * - L3
+     - The RF pin was a metal3 square under DET's metal4 plate, so a via stack dropped on the pin at
+       assembly would short RF to DET.
+     - high
+     - layout/acardet_core.tcl (commit 202a3ee): the RF pin sits on a metal3 tab of the detector tap's
+       bottom plate, beyond the upper edge of its top plate and clear of DET's metal4. The replica's tap
+       has the same tab on VSS, so the two taps stay mirror images.
+     - DRC and LVS in signoff/acardet_core.toml (the pin on the RF net). Nothing checks an assembly,
+       since the macro is not drawn.
+   * - L4
+     - The mirror's detector and replica branches sit 22.86 um apart as single units, while the
+       netlist's comment said they were interleaved. A 1% current error moves DET by about 0.4 mV, which
+       the zero reading removes.
+     - low
+     - cells/mirror.spice (commit dd15c75): the replica branch's comment says that it is drawn on the
+       other side of the input device from the detector branch. The branches are not split.
+     - nothing. LVS in signoff/acardet_core.toml checks the devices and nets, not their placement or a
+       comment.
+   * - L5
+     - One DET wire crossed the gate of a replica diode unit, the one unit with a foreign wire over its
+       gate.
+     - low
+     - layout/acardet_core.tcl (commit 202a3ee): each diode drain is brought out of the array on its
+       own metal1, the top row upward and the bottom row downward, and joined to the DET and DETR buses
+       on metal2 outside the array, so no wire passes over a foreign gate.
+     - DRC, LVS and core_gain in signoff/acardet_core.toml for the new wiring. Nothing checks which
+       wires pass over a gate.
+   * - M1
+     - The repairs of L2 to L5 moved the extracted gain 0.3 to 0.4% below the figures that the README
+       and the datasheet gave (clean-clone CI run with the repairs, 2026-12-24).
+     - medium
+     - The README gives no figure and points to the datasheet. The datasheet's figures are refreshed from
+       the clean-clone CI run of the step that changes them, and name that run. Until then they name the
+       run at commit 1152293 and say that it predates the repairs.
+     - the datasheet against the spec/table.md of that CI run.
+   * - M2
+     - L1 was not said in the design notes, and this table had no rows for L1 to L5.
+     - low
+     - As L1, and rows L1 to L5 in this table, each with what covers it.
+     - doc/design.md (Drawn core, Metal4 over the MIM plates) and this table.

@@ -24,61 +24,39 @@ RF (which cancels detector-replica mismatch). The macro is powered down between 
  CLK, RST_N, EN (tester) ─▶ rtl/acardet_seq.sv ─▶ PD_N, CHOP, READY
 ```
 
-## Results
+## Figures
 
-From `.ci/run` in a clean clone with an empty HOME, 2026-12-24: `signoff run signoff/acardet.toml` (kind
-models) and `signoff run signoff/acardet_core.toml` (kind analog), corners tt (1.8 V, 27 C), ss_cold
-(1.62 V, 0 C, res and cap high) and ff_hot (1.98 V, 85 C, res and cap low); squarelaw also over 8
-fixed-seed mismatch samples at tt, output headroom over 30 at each corner. Verdicts: SIGNOFF PASS for
-acardet (every row of the specification measured and met, the stretch row noise printed as missed) and
-for acardet_core (DRC clean in the kit's KLayout deck and in Magic, LVS match, core_gain at every corner).
-All four planted faults were caught. CI took 24.6 minutes on 8 cores and 139.2 core-minutes in all.
-doc/datasheet.md gives the same figures by corner, with the tester procedure and the main curves.
+doc/datasheet.md gives every measured characteristic by corner, with its limit, its bench, whether it
+comes from the model, the schematic or the extracted layout, and the run that made it. It also holds the
+pins, the operating conditions, the tester procedure with its counts at each clock, the clip level and
+the main curves. doc/design.md gives each block's sizes with their reasons and hand figures,
+doc/verification.md records the sign-off runs, the crossings of the operating range and the runs that
+chose the sizes, doc/failures.md keeps each design failure, and doc/design_review.rst the review
+findings with what covers each.
 
-The table is signoff's spec/table.md of each configuration, with the headroom row's description shortened
-and a last column added. **Extracted** means the drawn core extracted (capacitance only) with the chopper
-and amplifier as schematics (junction areas and estimated wire loads); **schematic** means no drawn part
-is in the bench; **model** is the real-number model; **logic** is the sequencer in Icarus or the OpenROAD
-flow. signoff words every status of the macro "on the schematic", since two of its cells are not drawn.
+## Views of each block
 
-| Row | Limit | Worst | Unit | Where | Least | Greatest | Status | Netlist |
-|---|---|---|---|---|---|---|---|---|
-| Whole circuit and sequencer at typical: conversion gain at 30 mVrms, 2.4 GHz | at least 5 | 7.6788 | V^-1 | tt | 7.6788 | 7.6788 | met on the schematic | extracted |
-| Conversion gain at 30 mVrms, 2.4 GHz: differential filter output over Vrms^2, after zero subtraction and chopper demodulation | at least 5 | 6.4936 | V^-1 | ff_hot | 6.4936 | 8.3432 | met on the schematic | extracted |
-| Wake-up from power-down to within 2% of the output change at 30 mVrms | at most 10 | 3.363 | us | ss_cold | 2.121 | 3.363 | met on the schematic | extracted |
-| Flatness 1.5 to 3.0 GHz at 30 mVrms: largest deviation of the gain from its mean | at most 15 | 1.5619 | % | ss_cold | 0.90176 | 1.5619 | met on the schematic | extracted |
-| Square-law error at 5, 10, 20 and 30 mVrms: largest deviation from a square-law fit | at most 1 | 0.12227 | dB | ss_cold | 0.083402 | 0.12227 | met on the schematic | extracted |
-| Square-law error at 5, 10, 20 and 30 mVrms over fixed-seed mismatch samples | at most 1 | 0.10976 | dB | tt sample 1 | 0.10898 | 0.10976 | met on the schematic | extracted |
-| Tap insertion loss 1.5 to 3.0 GHz, active (ngspice .sp) | at most 0.2 | 0.014464 | dB | ss_cold | 0.014068 | 0.014464 | met on the schematic | extracted |
-| Tap insertion loss 1.5 to 3.0 GHz, powered down (ngspice .sp) | at most 0.2 | 0.010406 | dB | ff_hot | 0.0097462 | 0.010406 | met on the schematic | extracted |
-| Supply current, active, at typical | at most 150 | 86.299 | uA | tt | 86.299 | 86.299 | met on the schematic | extracted |
-| Supply current, powered down (the specification's bound is at fast, 85 C; it is held at every corner) | at most 1 | 0.024296 | uA | ff_hot | 0.00018178 | 0.024296 | met on the schematic | extracted |
-| Phase margin of the difference amplifier's loop, driving 10 pF and 10 kOhm | at least 45 | 68.878 | deg | ff_hot | 68.878 | 72.72 | met on the schematic | schematic |
-| Model against transistors: amplifier output at 30 mVrms | at most 5 | 1.0926 | % | ss_cold | 0.031564 | 1.0926 | met on the schematic | extracted and model |
-| Sequencer self-checking bench around the model: failures | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| Sequencer reset test in Icarus: outputs unknown after reset | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| Sequencer through the stock OpenROAD flow: routing violations | at most 0 | 0 |  | tt | 0 | 0 | met | logic |
-| Worst setup slack at the slow and fast corners, 5% derate | at least 0 | 7.745 | ns | tt | 7.745 | 7.745 | met | logic |
-| Worst hold slack at the slow and fast corners, 5% derate | at least 0 | 0.1595 | ns | tt | 0.1595 | 0.1595 | met | logic |
-| Noise referred to the detector node over the filter bandwidth (.noise estimate) | at most 50 | 159.23 | uV | ff_hot | 146.89 | 159.23 | missed on the schematic (stretch) | extracted |
-| Square-law error down to 3 mVrms | at most 1 | 0.135 | dB | ss_cold | 0.094254 | 0.135 | met on the schematic (stretch) | extracted |
-| The sequencer's settle count at the fastest tester clock (50 MHz) outlasts the measured wake-up: ready rises only after OUT has settled | at least 0 | 8.677 | us | ss_cold | 8.677 | 9.919 | met on the schematic | extracted |
-| Each chopper phase at the fastest tester clock (50 MHz) outlasts the amplifier's settling: OUT moves less than 2% of the RF's change between the reading window and the window before it | at most 2 | 0.59596 | % | ss_cold | 0.020893 | 0.59596 | met on the schematic | extracted |
-| Output headroom at zero RF over 30 fixed-seed mismatch samples, mean less 3 sigma (the project's row) | at least 120 | 188.39 | mV | ss_cold, 3sigma of 30 samples | 188.39 | 377.1 | met on the schematic | extracted |
-| Drawn core alone, extracted: differential filter output (FREP - FDET) over Vrms^2 at 30 mVrms, 2.4 GHz, zero subtracted, each filter loaded by the chopper switch and amplifier input resistor that follow it | at least 5 | 6.5102 | V^-1 | ff_hot | 6.5102 | 8.3911 | met | extracted |
+| block | schematic | layout | extracted | LVS | DRC | LEF | model |
+|---|---|---|---|---|---|---|---|
+| acardet_core: taps, detector, replica, filters, bias mirror | cells/core.spice, tap.spice, detector.spice, mirror.spice | layout/acardet_core.tcl, drawn in Magic from the kit's generators (`make layout`) | by signoff in Magic, capacitance only; the macro's benches simulate it | signoff/acardet_core.toml, Magic and netgen | signoff/acardet_core.toml, the kit's KLayout deck and Magic's full rules | none | parameters of acardet's model, from the core's simulations |
+| acardet_chopper | cells/chopper.spice, with estimated wire loads | none | none | none | none | none | none of its own; the model routes the filters by phase, and the switch resistance is in its LOADING |
+| acardet_opamp | cells/opamp.spice | none | none | none | none | none | GAIN, OFFSET, OUT_MIN, OUT_MAX and TAU_AMP of acardet's model, with the network |
+| acardet_amp_net: the difference amplifier's R1, R2 and C2 | cells/amp.spice, with estimated well and wire loads | none | none | none | none | none | within the op-amp's parameters |
+| acardet: the analog macro | cells/acardet.spice (core, chopper, acardet_amp) | none | the core alone | none | none | none | model/acardet_model.sv, held to the transistors by the row model |
+| acardet_seq: the sequencer | RTL, rtl/acardet_seq.sv | the stock OpenROAD flow on sky130hd (`make flow`) places and routes it and writes its GDS under build/flow/results | the flow's SPEF (its nominal rules), timed by OpenSTA at the slow and fast corners | none | the detailed router's DRC and antenna counts only (row flow_violations) | none | none besides the RTL, which the Icarus benches run with acardet's model |
 
-The crossings of the operating range (VDD 1.62 and 1.98 V at slow and cold, 1.62 V at fast and hot,
-passives high and low against each transistor corner) are run by `make crossings`, outside CI: every row
-held there (doc/design.md, Crossings of the operating range).
+The sign-off configurations list no LEF view, and the flow's abstract target is not run, so no block has
+a LEF. The flow's own KLayout DRC and LVS targets are not run either.
 
 ## Drawn core
 
 ![acardet_core, drawn in Magic from the kit's device generators](doc/acardet_core_layout.png)
 
-acardet_core (taps, detector, replica, filters and bias mirror, 122 x 85 um) is drawn by
-layout/acardet_core.tcl: the four diode units on a common centroid with dummies, Rf and Rb of both sides
-interdigitated in one array, the two filter capacitors mirrored, the mirror's detector and replica branches
-either side of its input device. The picture is `make layout-png` on the GDS of `make layout`.
+acardet_core (taps, detector, replica, filters and bias mirror, about 123 x 86 um) is drawn by
+layout/acardet_core.tcl. The four diode units sit on a common centroid with dummies, Rf and Rb of both
+sides are interdigitated in one array, the two filter capacitors are mirrored, and the mirror's detector
+and replica branches sit either side of its input device. The picture is `make layout-png` on the GDS of
+`make layout`.
 
 ## Required tools
 
@@ -97,20 +75,18 @@ On a fresh machine these two commands do all the set-up that each needs:
     make demo    # the main job: the whole chain (macro + sequencer) at typical, its figures printed
     make test    # the tests, as CI runs them (.ci/run installs the Debian packages first)
 
-`make demo` builds the sequencer (`make rtl`) and the drawn core (`make layout`), and runs `signoff sim signoff/acardet.toml chain --corner tt`:
-it prints gain_v2 (the tester's reading over 10 Vrms^2), reading_mv, t_wake_us and the project's
-sequencer rows; it takes about 6 minutes on one core. `make test` runs the measurement code's unit tests,
-the sequencer's Icarus bench, `signoff run` whole on every configuration in signoff/, and prints
-signoff/pending. Magic must be on PATH for `make layout`. `make crossings` runs each block's shortest bench
-and the chain at the six crossings of signoff/crossings/corners.toml (about 40 core-minutes). `make clip`
-runs the model against the transistors at 100 mVrms at the three corners (about 12 core-minutes), `make
-flow` takes the sequencer through the OpenROAD flow, `make rtl-bench` runs the sequencer's two Icarus
-benches, and `make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run.
+`make demo` builds the sequencer (`make rtl`) and the drawn core (`make layout`), and runs
+`signoff sim signoff/acardet.toml chain --corner tt`. It prints gain_v2 (the tester's reading over
+10 Vrms^2), reading_mv, t_wake_us and the project's sequencer rows, and takes about 6 minutes on one
+core. `make test` runs the measurement code's unit tests, the sequencer's Icarus bench, `signoff run`
+whole on every configuration in signoff/, and prints signoff/pending. Magic must be on PATH for
+`make layout`.
 
-## Tester procedure
-
-The pins, the operating conditions, the tester procedure with its counts at each clock, the figures by
-corner, the clip level and the main curves are in doc/datasheet.md.
+Outside CI, `make crossings` runs each block's shortest bench and the chain at the six crossings of
+signoff/crossings/corners.toml (about 40 core-minutes), and `make clip` runs the model against the
+transistors at 100 mVrms at the three corners (about 12 core-minutes). `make flow` takes the sequencer
+through the OpenROAD flow, `make rtl-bench` runs the sequencer's two Icarus benches, and
+`make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run.
 
 ## Layout of the repository
 
@@ -119,4 +95,5 @@ measurement code measure.py, model.py and rtl.py), rtl/ (sequencer), model/ (the
 flow/ (the sequencer's OpenROAD flow), layout/ (the Magic Tcl script of the core and its picture's
 script), tests/ (unit tests and their cases, the sequencer's benches, planted faults), signoff/
 (configurations, limits copies, pending; crossings/ and clip/, the configurations that CI does not run),
-doc/ (datasheet.md and its curves, drawn by plots.py; design.md, failures.md, design_review.rst).
+doc/ (datasheet.md and its curves, drawn by plots.py; design.md, verification.md, failures.md,
+design_review.rst).

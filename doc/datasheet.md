@@ -75,9 +75,9 @@ The counts are fixed in the sequencer and sized for the fastest clock:
 | 20 MHz | 30 us | 9 us |
 | 10 MHz | 60 us | 18 us |
 
-A slower clock lengthens both waits and changes nothing else. The wake-up (at most 3.4 us at the corners,
-limit 10 us) and the amplifier's settling fit the counts at 50 MHz with margin, so READY never rises
-before OUT has settled.
+A slower clock lengthens both waits and changes nothing else. The wake-up and the amplifier's settling
+fit the counts at 50 MHz with margin (the settle margin and the phase drift under Characteristics), so
+READY never rises before OUT has settled.
 
 ## Characteristics
 
@@ -85,14 +85,18 @@ At 2.4 GHz and 30 mVrms unless stated, with 1 uA of bias, VREF 0.36 V and the se
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V,
 85 C, resistors and capacitors low). **Extracted** means the drawn core extracted (capacitance only)
 with the chopper and amplifier as schematics, **schematic** that no drawn part is in the bench, and
-**model** a figure of the real-number model. Every figure comes from one run: `.ci/run` in a clean
-clone, `signoff run signoff/acardet.toml` and `signoff run signoff/acardet_core.toml`, 2026-12-24, except
-the clip levels, which come from `make clip` of the same day.
+**model** a figure of the real-number model. Every figure comes from one run, `.ci/run` in a clean
+clone at commit 1152293 on 2026-12-24 (`signoff run` on signoff/acardet.toml and
+signoff/acardet_core.toml), except the clip levels, which come from `make clip` of the same day. That run
+predates the drawn core's repairs of commit 202a3ee, and the CI run with the repairs read the extracted
+gain 0.3 to 0.4% lower (design review M1).
 
 | characteristic | tt | ss_cold | ff_hot | limit | bench | netlist |
 |---|---|---|---|---|---|---|
 | conversion gain, reading / (10 Vrms^2) | 7.68 | 8.34 | 6.49 V^-1 | at least 5 | chain | extracted |
 | wake-up, to 2% of the RF's change at OUT | 2.68 | 3.36 | 2.12 us | at most 10 | chain | extracted |
+| settle margin, READY after OUT has settled, 50 MHz clock | | 8.68 | 9.92 us | at least 0 | chain | extracted |
+| phase drift before the reading window, in % of the RF's change, 50 MHz clock | | 0.596 | 0.021 % | at most 2 | chain | extracted |
 | flatness, 1.5 to 3.0 GHz | 1.11 | 1.56 | 0.90 % | at most 15 | flatness | extracted |
 | square-law error, 5 to 30 mVrms | 0.110 | 0.122 | 0.083 dB | at most 1 | squarelaw | extracted |
 | square-law error, 5 to 30 mVrms, 8 mismatch samples | 0.109 to 0.110 dB | | | at most 1 | squarelaw | extracted |
@@ -108,6 +112,18 @@ the clip levels, which come from `make clip` of the same day.
 | model against transistors, reading at 30 mVrms | 0.03 | 1.09 | 0.10 % | at most 5 | model | extracted and model |
 | highest unclipped level | 71.5 | 68.1 | 76.8 mVrms | | clip | model |
 | reading at 100 mVrms, transistors (clipped) | 353.0 | 343.1 | 347.9 mV | | clip | extracted |
+
+The settle margin and the phase drift are the project's own rows (signoff/acardet.toml). That run's
+table gives each as its worst, at ss_cold, and its least and greatest over the corners. The settle margin
+is the time from EN to READY, 602 cycles or 12.04 us at every corner, less the wake-up. Its greatest is
+therefore at ff_hot (12.04 - 2.12 = 9.92 us, as the run gave), and at tt it is 12.04 - 2.68 = 9.36 us by
+hand. The phase drift's least is placed at ff_hot, the corner with the fastest filters, and its figure at
+tt is not in that table.
+
+The extracted gains, the conversion gain and the drawn core's gain alike, read high because the
+extraction counts the metal4 over each tap's top plate as coupling to its bottom plate, which the top
+plate shields on silicon. On silicon they are 0.992, 0.994 and 0.990 times the extracted figures at tt,
+ss_cold and ff_hot (hand figures from the tap divider, doc/design.md, Drawn core).
 
 The sequencer's figures do not depend on the analog corner:
 
@@ -128,9 +144,9 @@ set it, and meeting 50 uV would need filter capacitors of about 8 pF and input r
 
 OUT swings about VREF by ten times the change of FREP - FDET in each phase, in both directions, and the
 loaded amplifier clips at about 0.015 V and 0.70 to 0.72 V. The highest level that keeps OUT 20 mV clear
-of both clip levels in either phase is 68.1 mVrms at ss_cold, 71.5 mVrms at tt and 76.8 mVrms at ff_hot
-(the model at each corner's parameters). Above it the reading is no longer square-law: at 100 mVrms it is
-343 to 353 mV at the three corners, a gain of 3.4 to 3.5 V^-1, where the model follows the transistors
+of both clip levels in either phase is the highest unclipped level under Characteristics (the model at
+each corner's parameters), least at ss_cold. Above it the reading is no longer square-law. At 100 mVrms
+it is set by the clip levels, a gain of 3.4 to 3.5 V^-1, and the model follows the transistors there
 within 0.14%. Levels above 68 mVrms must therefore be attenuated before the tap, or read elsewhere.
 
 ## Curves
@@ -155,12 +171,13 @@ time, READY rises after the settle count, and the two phases are read with the R
 The real-number model with each corner's parameters and the temperature swept. The gain falls as
 1/(n Vt) with temperature. The model holds the loading and the tap divider at the corner's values, while
 rd = n Vt / IB, and so the loading, moves slightly with temperature on silicon, so a corner's curve away
-from its own temperature is an estimate. At its own temperature each corner's model reads within 1.1% of
-its transistors (row model).
+from its own temperature is an estimate. At its own temperature each corner's model agrees with its
+transistors as the row model under Characteristics gives.
 
 ![acardet_core layout](acardet_core_layout.png)
 
-The drawn core (taps, detector, replica, filters and bias mirror), 122 x 85 um, from `make layout-png`.
+The drawn core (taps, detector, replica, filters and bias mirror), 122.6 x 85.9 um, from
+`make layout-png` on the repaired layout.
 
 ## Real-number model
 

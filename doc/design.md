@@ -1,13 +1,18 @@
 # ACARDET design notes
 
-What each block is, why it has its sizes, and where the design departs from the plan of record
-(the architecture: blocks, ports and budgets). Every figure below says which run made it. "Scratch"
-runs are short ngspice decks outside the repository (one block at one corner, kit models from
-`libs.tech/combined`, nominal passives unless named). Bench figures come from `signoff sim` or
-`signoff run` on `signoff/acardet.toml` (kind models) and `signoff/acardet_core.toml` (kind analog).
-Since 2026-12-24 the macro's benches simulate the drawn core extracted (capacitance only) with the
-chopper and amplifier as schematics, with junction areas and estimated wire loads; figures of that
-configuration are called extracted, and those made before the core was drawn schematic.
+ACARDET taps a 50 Ohm line through a 200 fF MIM onto a diode-connected nfet_01v8_lvt biased at 1 uA in
+weak inversion, filters the detector's DC level, and compares it with the level of an identical replica
+whose tap is on VSS. A chopper swaps the two filtered levels at the inputs of a gain-of-10 difference
+amplifier, and a sequencer wakes the macro and toggles the chopper. These notes give each block's sizes
+and the reasons for them. The measured characteristics are in doc/datasheet.md, and the runs that chose
+or confirmed a choice are in doc/verification.md.
+
+Figures called scratch come from short ngspice decks outside the repository (one block at one corner,
+kit models from `libs.tech/combined`, nominal passives unless named). Bench figures come from
+`signoff sim` or `signoff run` on signoff/acardet.toml (kind models) and signoff/acardet_core.toml (kind
+analog). From 2026-12-24 the macro's benches simulate the drawn core extracted (capacitance only), with
+the chopper and the amplifier as schematics with junction areas and estimated wire loads. Figures of that
+configuration are called extracted, and those made before the core was drawn are called schematic.
 
 ## Signal path
 
@@ -22,13 +27,13 @@ configuration are called extracted, and those made before the core was drawn sch
 ```
 
 Phase 0 (CHOP = 0) routes FREP to INA and FDET to INB, so OUT = VREF + G (FREP - FDET) with
-G = R2/(R1 + Rs): RF lowers FDET and OUT rises (design review R1). The tester's reading is
-(V1a - V1b)/2 - (V0a - V0b)/2: positive for RF.
+G = R2/(R1 + Rs). RF lowers FDET, so OUT rises (design review R1). The tester's reading is
+(V1a - V1b)/2 - (V0a - V0b)/2, which is positive for RF.
 
 ## Detector (cells/detector.spice) and tap (cells/tap.spice): R3, R4
 
 Hand figures at tt and ff_hot, checked against scratch runs of the detector alone (ideal 1 uA bias, the
-tap on a 50 Ohm line at 30 mVrms, 2.4 GHz; 2026-12-23):
+tap on a 50 Ohm line at 30 mVrms, 2.4 GHz, 2026-12-23):
 
 | quantity | tt | ff_hot | how |
 |---|---|---|---|
@@ -44,10 +49,10 @@ tap on a 50 Ohm line at 30 mVrms, 2.4 GHz; 2026-12-23):
 | detector shift / Vrms^2 (scratch tran) | 9.07 /V | 7.92 /V (nominal passives) | |
 | remaining (moderate inversion, short-channel) factor | 0.88 | 0.87 | shift / (1/(2nVt) alpha^2 compression) |
 
-The diode is short (L = 0.25 um) to keep Cgg, and so Cdet, small: at L = 0.5 um (12/0.5) Cgg was 23 fF and
-the detector gave 8.0 /V at tt, at L = 0.15 um (3.6/0.15) 9.9 /V but a gate of 0.54 um^2, whose Vth
-mismatch (7 mV a device) would take OUT's DC offset to 100 mV rms. 6/0.25 gives sigma(Vth) = 4.5 mV a device,
-about 63 mV rms at OUT, inside the swing with margin; the zero reading removes it.
+The diode is short (L = 0.25 um) to keep Cgg, and so Cdet, small, and just long enough for its offset.
+6/0.25 um gives sigma(Vth) = 4.5 mV a device, about 63 mV rms at OUT, which is inside the swing with
+margin and is removed by the zero reading. The longer and shorter diodes that were tried are in
+doc/failures.md.
 
 Rf = 60 kOhm, Cf = 3 pF: tau = (rd + Rf) Cf = 0.31 us at tt (rd = 41 kOhm). Rb (30 kOhm) keeps the mirror
 drain's junction off the RF node.
@@ -58,38 +63,39 @@ R1 = 500 kOhm, R2 = 5 MOhm (res_high_po 0.35 um). Rs = rd + Rf + Ron = 41 + 61 +
 46 + 52 + 1.1 = 99 kOhm at ff_hot (res low: R1 = 426 kOhm), so the loading R1/(R1 + Rs) is 0.83 at tt
 and 0.81 at ff_hot, the same on both inputs (the chopper does not average it).
 
-Gain by hand: tt 9.07 x 0.83 = 7.5 V^-1; ff_hot 7.92 x (0.94/0.95)^2 x 0.81 = 6.3 V^-1 (limit 5).
-The chain bench (extracted, converged solver settings, clean-clone CI run of 2026-12-24) gave 7.68 V^-1
-at tt, 6.49 at ff_hot and 8.34 at ss_cold. The first cut's run of 2026-12-23 (schematic, unconverged
-settings) gave 7.27, 6.08 and 7.88; design review V3 explains the difference. The extracted core alone
-(bench core, same run) gave 7.70, 6.51 and 8.39 V^-1: the chopper and the amplifier's gain error cost
-0.3 to 0.6% against the core's own figure.
+Gain by hand: tt 9.07 x 0.83 = 7.5 V^-1; ff_hot 7.92 x (0.94/0.95)^2 x 0.81 = 6.3 V^-1 (limit 5). The
+datasheet gives the measured conversion gain (bench chain) and the drawn core's own gain (bench core). In
+the clean-clone CI run of 2026-12-24 at commit 1152293 the chain's gain lies 0.3 to 0.6% under the core's
+at each corner, which is what the chopper and the amplifier's gain error cost.
 
 ## Bias mirror (cells/mirror.spice)
 
-Wide-swing PMOS cascode from one input branch: the input current crosses Rc = 200 kOhm, so the cascode
-gates sit 0.2 V below the main gates. Power-down opens an NMOS pass switch and parks the output cascodes'
-gate line at VDD; the input branch stays on IBIAS so the pin keeps its DC path (R6).
+Wide-swing PMOS cascode from one input branch. The input current crosses Rc = 200 kOhm, so the cascode
+gates sit 0.2 V below the main gates. Each main device runs at a source-drain voltage of about I Rc plus
+the difference of the two gate voltages, just saturated, so the outputs stay compliant up to about
+V(IBIAS) + |Vtp|, over 1.1 V at ss_cold. The 4/1 um cascodes give the detector's 1 uA its output
+resistance.
+
+The main devices are 5/10 um (50 um^2, strong inversion, gm/Id about 6 V^-1). sigma(Vth) is
+10.9 mV um / sqrt(50) = 1.5 mV, so IB_DET and IB_REP match within 0.9% (1 sigma), inside the 1% budget.
+A 1% bias error moves DET by n Vt x 1% = 0.4 mV, which the zero reading removes. The detector (M2) and
+replica (M3) branches are single units on either side of the input device (M1), and are not
+interleaved.
+
+In power-down the pass switch MSW opens the cascode-gate line CO from the pin and MPK parks it at VDD,
+so every output branch is cut. The input branch stays on IBIAS, so the pin keeps its DC path (R6) and
+the bench's own current, which the supply-current figure subtracts.
 
 Departure from the plan: the mirror uses pfet_01v8_lvt. With pfet_01v8 the input branch needed
 Vsg = 1.3 V at 1 uA at ss_cold (scratch op, 2026-12-23), which left the bench's sink 0.13 V and the
-outputs no compliance at 1.62 V. The LVT devices have twice the Vth mismatch constant, so the main
-devices grew to 5/10 um (sigma of IB_DET/IB_REP about 0.9%, inside the 1% budget).
-
-Each main device runs at a source-drain voltage of about I Rc plus the difference of the two gate
-voltages, just saturated, so the outputs stay compliant up to about V(IBIAS) + |Vtp|, over 1.1 V at
-ss_cold. The main devices are 5/10 um (50 um^2, strong inversion, gm/Id about 6 V^-1): sigma(Vth) is
-10.9 mV um / sqrt(50) = 1.5 mV, so IB_DET and IB_REP match within 0.9% (1 sigma). A 1% bias error moves
-DET by n Vt x 1% = 0.4 mV, which the zero reading removes. The 4/1 um cascodes give the detector's 1 uA
-its output resistance. In power-down the pass switch MSW opens the cascode-gate line CO from the pin and
-MPK parks it at VDD, so every output branch is cut while the input branch keeps the pin's DC path and the
-bench's own current, which the supply-current figure subtracts.
+outputs no compliance at 1.62 V. The LVT devices have twice the Vth mismatch constant, which is why the
+main devices are as large as 5/10 um.
 
 ## Chopper (cells/chopper.spice)
 
 Four NMOS switches swap the filter outputs at the amplifier's inputs. With CHOP = 0 (gate G0 high) FREP
-goes to INA and FDET to INB; with CHOP = 1 (G1 high) they are swapped. PD_N low opens all four whatever
-CHOP is, and every gate input stays driven, so no node floats and the driver draws leakage only.
+goes to INA and FDET to INB, and with CHOP = 1 (G1 high) they are swapped. PD_N low opens all four
+whatever CHOP is, and every gate input stays driven, so no node floats and the driver draws leakage only.
 
 The switches are NMOS alone. FDET and FREP sit at 0.40 to 0.55 V with up to 80 mV of signal, so an NMOS
 gate at VDD has at least 1.07 V of Vgs at ss_cold against a threshold of 0.6 to 0.75 V with body effect.
@@ -105,10 +111,10 @@ phase 1), PD and the other phase's switch gate, so a phase turns on only once th
 down. The NOR's NMOS turn a phase off quickly and its three series PMOS charge the gate of a 4 um long
 inverter slowly, so the dead time is the delay of the phase turning on: 4.7 ns at tt, 6.8 ns at ss_cold
 and 3.7 ns at ff_hot (both switch gates under VDD/2, schematic, 2026-12-23), and 3.5 to 7.0 ns over the
-process corners at 1.62 and 1.98 V, 0 and 85 C (scratch). The cross-coupling is not a latch: CHOP or its
-inverse always forces one NOR low. Every PMOS of the driver has L = 0.25 um: at 0.15 um an off pfet_01v8
-leaks about 57 nA per um at ff_hot (5 pA at 0.25 um), and three such devices are off in power-down.
-Powered down, the chopper draws about 0.1 nA at ff_hot.
+process corners at 1.62 and 1.98 V, 0 and 85 C (scratch). The cross-coupling is not a latch, because
+CHOP or its inverse always forces one NOR low. Every PMOS of the driver has L = 0.25 um. At 0.15 um an
+off pfet_01v8 leaks about 57 nA per um at ff_hot (5 pA at 0.25 um), and three such devices are off in
+power-down. Powered down, the chopper draws about 0.1 nA at ff_hot.
 
 ## Sequencer counts: departure from the plan
 
@@ -305,59 +311,33 @@ CI at commit 1152293 then took 139.2 core-minutes and 24.6 minutes (spec 19.2 mi
 with the same figures to the last digit. The model bench costs about 3.8 core-minutes a corner, the flow
 1.6 and the rtl bench 0.1. On a 2-core machine the benches alone need about 70 minutes.
 
-## Crossings of the operating range
-
-Each block's shortest bench ran once at the crossings that the ranges allow, beside the three corners of CI
-(`make crossings`, configurations signoff/crossings/, corners in signoff/crossings/corners.toml, 2026-12-24,
-drawn core extracted, chopper and amplifier schematic). The chopper and the sequencer have no bench shorter
-than the chain, so the chain runs there too.
-Every row held at every crossing, so no block needed mending and no new row was added.
-
-| corner | process, VDD, T, passives | core_gain | gain (chain) | wake-up | phase drift | headroom, mean - 3 sigma (30 samples) | phase margin | IL active, powered down | idd active, powered down |
-|---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.98 V, 0 C, high | 8.39 V^-1 | 8.37 V^-1 | 3.36 us | 0.57% | 211 mV | 72.3 deg | 0.015, 0.010 dB | 86.7 uA, 0.3 nA |
-| ff_hot_lv | ff, 1.62 V, 85 C, low | 6.51 V^-1 | 6.48 V^-1 | 2.23 us | 0.02% | 180 mV | 69.1 deg | 0.014, 0.010 dB | 83.0 uA, 22 nA |
-| ss_cold_low_rc | ss, 1.62 V, 0 C, low | 7.90 V^-1 | 7.83 V^-1 | 2.18 us | 0.01% | 193 mV | 69.5 deg | 0.016, 0.011 dB | 84.2 uA, 0.2 nA |
-| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 6.92 V^-1 | 6.91 V^-1 | 2.96 us | 1.23% | 195 mV | 73.1 deg | 0.013, 0.009 dB | 84.9 uA, 24 nA |
-| tt_low_rc | tt, 1.8 V, 27 C, low | 7.44 V^-1 | 7.42 V^-1 | 2.06 us | 0.01% | 213 mV | 69.3 deg | 0.015, 0.011 dB | 86.4 uA, 0.3 nA |
-| tt_high_rc | tt, 1.8 V, 27 C, high | 7.91 V^-1 | 7.89 V^-1 | 3.27 us | 0.75% | 209 mV | 72.9 deg | 0.014, 0.009 dB | 86.2 uA, 0.3 nA |
-
-The limits are those of the rows: gain at least 5 V^-1, wake-up at most 10 us, phase drift at most 2%,
-headroom at least 120 mV, phase margin at least 45 deg, insertion loss at most 0.2 dB, supply current at
-most 150 uA and 1 uA. The least gain is at fast and hot with low passives (1/(2 n Vt) at 85 C and the MIM
-at cap low), whatever the supply. The phase drift is largest with high passives, whose slower filters
-still decay when the phase after the RF step is read; at 1.23% it keeps 0.77 points of the 2% limit.
-
 ## Op-amp (cells/opamp.spice) and difference amplifier (cells/amp.spice): R2, V1
-
-Figures from `signoff sim signoff/acardet.toml stability`, `current` and `headroom` at each corner
-(schematic, 2026-12-24) and, where marked, from scratch decks of the first cut's op-amp (schematic,
-2026-12-23).
 
 - Two-stage Miller op-amp: pfet_01v8_lvt input pair 40/2 um at 2 uA each, folded into 3 uA NMOS sinks,
   a cascoded first stage with a wide-swing PMOS mirror, an NMOS common-source second stage with a 72-unit
   PMOS current source, Cc = 0.40 pF (MIM). Folded cascode because the 10 kOhm load caps the second stage at
-  about 12 dB, so the first stage must give about 70 dB for A0 >= 80 dB; folding also keeps the pair
+  about 12 dB, so the first stage must give about 70 dB for A0 >= 80 dB. Folding also keeps the pair
   saturated at an input common mode of 0.40 to 0.55 V. An LVT pair because pfet_01v8 needs |Vgs| of about
-  1.1 V at ss_cold, which leaves no room under 1.62 V at 0.55 V common mode; pfet_01v8_lvt needs about 0.6 V.
+  1.1 V at ss_cold, which leaves no room under 1.62 V at 0.55 V common mode, and pfet_01v8_lvt needs about
+  0.6 V.
 - Bias: the mirror sources 2 uA into IB, where a diode of two nfet_01v8 2/8 um units takes it (0.72 V at
-  tt, 0.75 V at ss_cold). Every bias current is a repeated unit: NMOS 2/8 um at 1 uA, PMOS 1/2 um at
+  tt, 0.75 V at ss_cold). Every bias current is a repeated unit, NMOS 2/8 um at 1 uA and PMOS 1/2 um at
   1 uA. Two NMOS units feed the PMOS master, two PMOS units at 2 uA, which sets the tail (4 units), the
   NMOS cascode-bias branch (1 unit) and the second stage (72 units). The PMOS cascode bias is a 1.2/8 um
   diode at 1 uA (PC = VDD - 1.43 V, so the cascoded mirror keeps about 5 Vdsat at every corner), the NMOS
   cascode bias a 1/16 um diode at 1 uA (NC = 0.92 to 0.95 V, so the folding nodes sit at 0.27 to 0.33 V and
-  the sinks stay saturated). Power-down parks the PMOS bias gates at VDD and the NMOS ones at VSS: 0.4 nA
-  at ff_hot.
+  the sinks stay saturated). Power-down parks the PMOS bias gates at VDD and the NMOS ones at VSS, which
+  leaves 0.4 nA at ff_hot.
 - Arrays are kit devices with m = mult, so that the kit's mismatch sigma is that of the whole array.
   Every MOSFET is single finger, with ad = as = 0.29 W and pd = ps = 2 (W + 0.29).
 - Network (acardet_amp_net): R1 one 500 kOhm res_high_po unit (0.35 x 501.6 um, heads included), R2 ten
   such units, so the ratio is exact. Each unit carries 17.4 fF of body capacitance (0.106 fF/um^2), half
   at each end in the kit's model. R2's 0.17 pF of it to ground would act as a distributed delay (about
-  R2 C/6 = 0.15 us) at the 1 MHz crossover, which no single MIM cancels; the 7 units nearest the driven
-  end sit in an n-well tied to OUT (VREF on the other side), which cancels the line's capacitive current
-  to first order, and C2 = 20 fF across each R2 takes the rest (R2 C2 = (R1 + Rs) C_N, with C_N about
-  0.2 pF and R1 + 4 kOhm left of R1 + Rs near the crossover, where the filter capacitor shorts most of Rs).
-  Seven of ten bootstrapped units gave the flattest feedback factor in simulation.
+  R2 C/6 = 0.15 us) at the 1 MHz crossover, which no single MIM cancels. The 7 units nearest the driven
+  end therefore sit in an n-well tied to OUT (VREF on the other side), which cancels the line's capacitive
+  current to first order, and C2 = 20 fF across each R2 takes the rest (R2 C2 = (R1 + Rs) C_N, with C_N
+  about 0.2 pF and R1 + 4 kOhm left of R1 + Rs near the crossover, where the filter capacitor shorts most
+  of Rs). Seven of ten bootstrapped units gave the flattest feedback factor in simulation.
 - Estimated parasitics of the network, not designed parts: the n-well under each bootstrapped string
   (7 units folded at about 1.7 um pitch, 6600 um^2 and 330 um of edge) is 0.6 pF at 0.45 V reverse bias
   with the kit's n-well junction constants (0.09 fF/um^2, 0.58 fF/um), and each op-amp input carries
@@ -376,22 +356,22 @@ Offset by hand (Pelgrom, the kit's matching constants, gm ratios from the tt ope
 | mirror top pair | pfet_01v8 20/2 um | 5.856 mV um x sqrt(2/40) = 1.31 mV | 0.68 mV (gm ratio 0.52) |
 | total | | | 1.96 mV (target 3 mV) |
 
+The loop's other figures, from `signoff sim signoff/acardet.toml stability` at each corner (schematic,
+2026-12-24) and from scratch decks where marked:
+
 | figure | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| phase margin (stability bench) | 71.4 deg | 72.7 deg | 68.9 deg |
 | unity-gain frequency of the loop | 1.05 MHz | 1.06 MHz | 0.98 MHz |
 | gain margin | 27.7 dB | 28.9 dB | 24.0 dB |
 | A0 in place | 92.0 dB | 92.9 dB | 89.4 dB |
 | second-stage current, OUT at VREF (scratch operating point of the headroom deck) | 72.3 uA | 70.4 uA | 71.3 uA |
-| supply current, active (current bench) | 86.3 uA | 84.0 uA | 85.2 uA |
-| 0.1% settling after a 50 mV output step (first cut, scratch) | 1.7 us | 1.2 us | 1.5 us |
-| offset sigma (first cut, scratch mismatch runs, 100 to 200 samples) | 2.1 mV | 2.3 mV | 2.1 mV |
+| 0.1% settling after a 50 mV output step (first cut, scratch, 2026-12-23) | 1.7 us | 1.2 us | 1.5 us |
+| offset sigma (first cut, scratch mismatch runs of 100 to 200 samples, 2026-12-23) | 2.1 mV | 2.3 mV | 2.1 mV |
 
-The first cut (one 2/0.5 um PMOS master) gave 71.3, 73.5 and 67.7 deg, A0 90.5, 90.5 and 88.8 dB and
-88.7 uA of supply current at tt in the same benches. The offset and settling figures were not run again:
-the change touches neither the input pair, the sinks nor the top pair, and leaves the output pole where
-it was. At the crossing tt with res high and cap low (first cut, scratch, parameter files swapped by
-hand) the phase margin was 67.3 deg; at res low and cap high 75.5 deg.
+The phase margin and the supply current are in the datasheet. The settling and offset figures are
+the first cut's, whose op-amp differed only in its PMOS master (one 2/0.5 um device). They were not run
+again, because the master touches neither the input pair, the sinks nor the top pair, and leaves the
+output pole where it was.
 
 ### Output swing, VREF and headroom over mismatch (V1)
 
@@ -408,81 +388,46 @@ and VREF swept in a DC analysis (scratch, schematic, nominal, 2026-12-24):
 The bench sets VREF to 0.36 V, the middle of the range at ss_cold, the corner with the least room. In
 each chopper phase OUT sits at VREF plus ten times the detector-replica difference and the offset, and
 30 mVrms moves it by about 80 mV up in one phase and down in the other, so the middle gives equal room
-both ways. The first cut used the detector's DC level (0.48 V), only 0.22 V under the ceiling at ss_cold.
-VREF does not set the op-amp's input level: the filters do, through R1 and R2, and the change moves it by
-(0.48 - 0.36)/11 = 11 mV. Departure from the plan: the plan's VREF of about 0.40 V is 0.36 V by
-simulation.
+both ways. VREF does not set the op-amp's input level. The filters do, through R1 and R2, and moving
+VREF from the detector's DC level (0.48 V) to 0.36 V moves the input level by (0.48 - 0.36)/11 = 11 mV.
+Departure from the plan: the plan's VREF of about 0.40 V is 0.36 V by simulation.
 
-The ceiling's spread over mismatch came from the PMOS master. In the first cut one 2/0.5 um device at
-1 uA (moderate inversion, gm/Id about 15 V^-1, 1 um^2 of gate) fed the 72 units, and its threshold
-mismatch alone spread the ceiling by about 9%. The PMOS unit is now 1/2 um (W/L 0.5, strong inversion,
-twice the gate area) and the master is two units at 2 uA, fed by two NMOS units, so its error averages
-over two devices. The ceiling's sigma at ss_cold fell from 67 to 32 mV (30 samples). What remains is
-mostly the bias current's spread ahead of the master: with an ideal 1 uA IBIAS sink and 4/8 um PMOS units
-(master of four) the ceiling's sigma was 10 mV, so about 23 mV comes from the bench's two-transistor
-sink (benches/bench_env.inc), the core's mirror and the op-amp's NMOS bias units. The extra 1 uA of the
-master is more than returned by the second stage, whose longer units now copy the master more exactly
-(72.3 against 74.7 uA at tt). The larger gate area on PB (about 1 pF) is charged by the master's 2 uA:
-PB and OUT settle after PD_N rises as fast as before (OUT within 1 mV after 3.6 us at ss_cold).
+The ceiling's spread over mismatch comes from the PMOS master that the 72 source units copy. A single
+2/0.5 um master at 1 uA (moderate inversion, gm/Id about 15 V^-1, 1 um^2 of gate) spreads the ceiling by
+about 9% through its threshold mismatch alone. The PMOS unit is therefore 1/2 um (W/L 0.5, strong
+inversion, twice the gate area), and the master is two units at 2 uA, fed by two NMOS units, so its error
+averages over two devices. The ceiling's sigma at ss_cold is then 32 mV (bench headroom, 30 samples,
+schematic, 2026-12-24). Most of it is the bias current's spread ahead of the master. With an ideal 1 uA
+IBIAS sink and 4/8 um PMOS units (master of four) the ceiling's sigma was 10 mV (a scratch configuration
+of the headroom bench at ss_cold, 30 samples), so about 23 mV comes from the bench's two-transistor sink
+(benches/bench_env.inc), the core's mirror and the op-amp's NMOS bias units. The extra 1 uA of the master
+is more than returned by the second stage, whose longer units copy the master more exactly (72.3 against
+74.7 uA at tt). The larger gate area on PB (about 1 pF) is charged by the master's 2 uA, and PB and OUT
+settle after PD_N rises as fast as with the single master (OUT within 1 mV after 3.6 us at ss_cold).
 
-Other sizes tried, headroom bench at ss_cold with VREF 0.48 V, 30 samples, with the core's schematic of
-2026-12-23 and the op-amp swapped in a scratch configuration (2026-12-24):
-
-| PMOS unit, master | ceiling sigma | PB within 1 mV of its level after PD_N rises |
-|---|---|---|
-| 2/0.5 um, one unit (first cut) | 63 mV | 0.9 us |
-| 1/2 um, one unit | 36 mV | |
-| 1/2 um, two units (chosen) | 31 mV | 1.1 us |
-| 1/2 um, four units | 29 mV | 1.0 us |
-| 1/4 um, one unit | 29 mV | 2.7 us |
-| 2/4 um, one unit | 29 mV | 4.2 us |
-| 4/8 um, four units | 26 mV | |
-
-Output headroom over mismatch, the project's row output_headroom: the least gap at zero RF between OUT in
-either phase and that sample's own ceiling and floor, found by pushing VREF to 1.1 V and -0.3 V (bench
-headroom, 30 fixed-seed samples a corner, schematic, 2026-12-24). The row asks for 120 mV of mean less
-3 sigma: 90 mV for the 30 mVrms phase swing and 30 mV for the bend near each clip level and the
-uncertainty of a 30-sample sigma. The first cut and the two changes alone were run with the op-amp or
-VREF swapped in a scratch configuration, on the same core.
-
-| configuration | corner | mean | sigma | mean - 3 sigma | least sample |
-|---|---|---|---|---|---|
-| first cut: 2/0.5 um master, VREF 0.48 V | ss_cold | 167 mV | 76 mV | -61 mV | 0 mV (clipped) |
-| | tt | 200 mV | 76 mV | -27 mV | 17 mV |
-| | ff_hot | 212 mV | 68 mV | 7 mV | 44 mV |
-| VREF 0.36 V alone | ss_cold | 268 mV | 62 mV | 83 mV | 98 mV |
-| | tt | 286 mV | 50 mV | 136 mV | 138 mV |
-| | ff_hot | 293 mV | 42 mV | 168 mV | 165 mV |
-| matched master alone, VREF 0.48 V | ss_cold | 178 mV | 51 mV | 24 mV | 54 mV |
-| | tt | 198 mV | 50 mV | 47 mV | 78 mV |
-| | ff_hot | 189 mV | 47 mV | 47 mV | 77 mV |
-| both (the design) | ss_cold | 285 mV | 41 mV | 163 mV | 174 mV |
-| | tt | 296 mV | 37 mV | 187 mV | 197 mV |
-| | ff_hot | 292 mV | 35 mV | 186 mV | 197 mV |
-
-Neither change holds the row alone. The design over 100 samples at ss_cold (`signoff sim
-signoff/acardet.toml headroom --corner ss_cold --samples 100`) gave a mean of 283 mV, a sigma of 36 mV
-and 174 mV for mean less 3 sigma; the ceiling's sigma was 27 mV there. The first cut over the same
-100 samples gave 171 mV, 66 mV and -27 mV, with a ceiling sigma of 58 mV, and one sample clipped at zero RF. The RF itself was not run over
-mismatch in this bench: the row takes the phase swing from the chain's gain. The chain at ss_cold after
-both changes (`signoff sim signoff/acardet.toml chain --corner ss_cold`, schematic, with the solver
-settings that chain.sp had on 2026-12-24) read 8.02 V^-1, a wake-up of 3.24 us and a phase drift of
-0.0001%; the other corners and the RF benches were not run again.
+The project's row output_headroom is the least gap at zero RF between OUT in either phase and that
+sample's own ceiling and floor, found by pushing VREF to 1.1 V and -0.3 V (bench headroom, 30 fixed-seed
+samples a corner). It asks for 120 mV of mean less 3 sigma, which is 90 mV for the 30 mVrms phase swing
+and 30 mV for the bend near each clip level and the uncertainty of a 30-sample sigma. The RF itself is
+not run over mismatch in this bench, and the row takes the phase swing from the chain's gain. Neither
+the centred VREF nor the matched master holds the row alone (doc/verification.md).
 
 Departure from the plan: the output swing target "0.15 V to VDD - 0.4 V into 10 kOhm" cannot be met by a
 class-A second stage within the 80 uA budget (it needs 122 to 158 uA). The swing is restated as the
-range in the first table above; the model's clipping (second review S2) must use these limits.
+range in the first table of this section, and the model's clipping (second review S2) uses these
+limits.
 
 ## Drawn core (layout/acardet_core.tcl)
 
 The core is drawn by one Magic Tcl script from the kit's device generators (`make layout` writes
-build/layout/acardet_core.gds; `make layout-png` writes the picture below). It measures 10,355 um^2
-(about 122 x 85 um).
+build/layout/acardet_core.gds, and `make layout-png` writes the picture below). `make layout` of the
+repaired script (2026-12-24) printed a bounding box of 122.6 x 85.9 um (10,524 um^2).
 
 ![acardet_core layout](acardet_core_layout.png)
 
 The picture is the drawn layout itself, not a simulation: `make layout-png` on the GDS of
-`make layout`, 2026-12-24 (metal1 blue, metal2 red, metal3 green, metal4 yellow, MIM plates dark).
+`make layout`, 2026-12-24, after the repairs (metal1 blue, metal2 red, metal3 green, metal4 yellow, MIM
+plates dark).
 
 Floorplan, top to bottom: the two taps either side of the diode array, the Rf/Rb array under them in
 the middle column with the two Cf arrays on either side, then the mirror's main row with its cascodes
@@ -491,38 +436,41 @@ replica side on the right, drawn as mirror images.
 
 | part | arrangement |
 |---|---|
-| taps (2 x 9.85 um MIM) | mirrored about the core's axis, each beside the diode array; the detector's bottom plate is the RF pin, the replica's joins the ground plate of the filter capacitors |
+| taps (2 x 9.85 um MIM) | mirrored about the core's axis, each beside the diode array; the detector's bottom plate is the RF net, the replica's joins the ground plate of the filter capacitors |
+| RF pin | on a metal3 tab of the detector tap's bottom plate, beyond the upper edge of its top plate, so that a via stack dropped on the pin stays clear of DET's metal4; the replica's tap has the same tab, on VSS |
+| tap straps | each top plate's metal4 strap reaches its metal2 bus (DET, DETR) through 2 x 2 arrays of via3 and via2 |
 | diodes (4 x nfet_01v8_lvt 3/0.25) | common centroid A B / B A in two rows, a dummy at each row end, each unit in its own substrate ring; the dummies have every terminal on VSS |
+| diode drains | each brought out of the array on its own metal1, the top row upward and the bottom row downward, and joined to the DET and DETR buses on metal2 outside the array, so that no wire passes over a foreign gate |
+| ground ties of the diodes' rings | two, one at each diode row, each of 2 x 2 cuts of mcon, via1 and via2 to the replica tap's bottom plate on VSS |
 | Rf and Rb | one res_high_po 0.35 um array of 8 equal units: dummy, RfA, RfB, RbA, RbB, RfB, RfA, dummy, so both Rf have their centroid on the axis |
 | Cf (2 x 4 units of 19.23 um) | a 2 x 2 block a side, mirrored, bottom plates joined on metal3 to VSS, top plates joined on metal4 |
 | mirror main devices (pfet_01v8_lvt 5/10) | one row, dummy, M4A, M2, M1, M3, M4B, dummy: the detector (M2) and replica (M3) branches either side of the input device, shared n-tap rings |
 | cascodes, park and pass switches | above the drains of their main devices; Rc as 6 + 2 dummy units under the main row |
 
-Changes to the schematic, each to what is drawn (the kit's MIM is at most 30 x 30 um, and a 215 um
-resistor is drawn as units):
+The kit's MIM is at most 30 x 30 um and a long resistor is drawn as units, so the passives are arrays of
+equal units, in the schematic as in the layout. The schematic's estimated wire loads (Cw_rf, Cw_fd,
+Cw_fr, Cw_det) were removed when the core was drawn, because the extraction brings the real loads and
+LVS fails on ideal elements.
 
-| element | before | drawn | value |
-|---|---|---|---|
-| Cf | one MIM 38.6 x 38.6 um | four 19.23 x 19.23 um in parallel | 3.003 to 3.005 pF (+0.05%) |
-| Rf | res_high_po 0.35 x 64 um | two 31.76 um units in series | 64.74 to 65.22 kOhm (+0.75%) |
-| Rb | 0.35 x 32 um | one 31.76 um unit (the Rf array's unit) | 32.85 to 32.61 kOhm (-0.72%) |
-| Rc | 0.35 x 215 um | six 35.03 um units in series | 215.2 kOhm (+0.01%) |
-| Cw_rf, Cw_fd, Cw_fr, Cw_det | estimated wire loads | removed | the extraction brings the real loads |
+| element | drawn as | value at tt |
+|---|---|---|
+| Cf | four 19.23 x 19.23 um MIM in parallel | 3.003 to 3.005 pF |
+| Rf | two 31.76 um res_high_po 0.35 um units in series | 64.74 to 65.22 kOhm |
+| Rb | one 31.76 um unit, the Rf array's unit | 32.85 to 32.61 kOhm |
+| Rc | six 35.03 um units in series | 215.2 kOhm |
 
 Values are the kit model's at tt (a head resistance of 718 Ohm for each unit and 996 Ohm/um of body for
-0.35 um). Rf and Rb share one unit length so that they can be interdigitated in one array, and the
-length splits the error between them.
+0.35 um). Rf and Rb share one unit length so that they can be interdigitated in one array. Against single
+resistors of 0.35 x 64 um and 0.35 x 32 um, Rf is 0.75% higher and Rb 0.72% lower, so 31.76 um splits the
+error between them. Cf is 0.05% and Rc 0.01% over the single elements that they replace.
 
-Sign-off of the drawn core, `signoff run signoff/acardet_core.toml` (kind analog, capacitance-only
-extraction, bench core, 2026-12-24): SIGNOFF PASS. DRC has no error in the kit's KLayout deck nor in
-Magic's full rules, LVS matches, and the planted layout fault fails LVS.
+signoff/acardet_core.toml checks the drawn core: DRC in the kit's KLayout deck and in Magic's full rules,
+LVS against cells/core.spice and its leaves, and the row core_gain on the capacitance-only extraction
+(bench core). Its planted layout fault, tests/faults/rf_joint_short_bus.patch, must fail LVS. The core's
+gain is in the datasheet, and the sign-off results in doc/verification.md.
 
-| core_gain (bench core) | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| extracted (signoff run, limit 5 V^-1) | 7.70 V^-1 | 8.39 V^-1 | 6.51 V^-1 |
-| schematic, after the changes above (`signoff sim ... core --schematic`) | 8.26 V^-1 | 8.92 V^-1 | 7.06 V^-1 |
-
-Extracted wiring capacitance (`signoff extract signoff/acardet_core.toml`, Magic, capacitance only):
+Extracted wiring capacitance (`signoff extract signoff/acardet_core.toml`, Magic, capacitance only, on
+the layout before the repairs of commit 202a3ee):
 
 | net | in all | to VSS | notes |
 |---|---|---|---|
@@ -532,9 +480,47 @@ Extracted wiring capacitance (`signoff extract signoff/acardet_core.toml`, Magic
 | FREP | 149.3 fF | 147.9 fF | |
 | RF | 13.4 fF | 3.5 fF | |
 
-By hand, the DET load beyond the 2 fF estimate lowers alpha from about 0.95 to 0.92, which accounts for
-most of the 7% between the schematic and extracted gain. The load on FDET and FREP adds 5% to the
-filter's time constant.
+Besides the 9.5 fF to RF, DET carries about 9 fF of wiring (to VSS, to DETR and to other nets) against
+the 2 fF estimated in the schematic. By hand this lowers alpha from about 0.95 to 0.92, which accounts
+for most of the 7% by which the extracted core's gain lies under its schematic's. The load on FDET and
+FREP adds 5% to the filter's time constant in the extracted benches.
+
+### Metal4 over the MIM plates (L1)
+
+Magic's sky130A rules place the MIM top-plate layer after metal4 in the plane order, so the extraction
+counts the metal4 over each MIM's own top plate as coupling to that MIM's bottom plate (about 84 aF/um^2
+plus fringe). This is the 9.5 fF from RF to DET on the tap and the 147 fF or so from each filter node to
+VSS. On silicon the top plate shields that metal4, so neither capacitance exists, and the extracted
+figures carry both. The sign-off extraction is not changed, and the correction below is a hand figure.
+On the replica's tap the same metal4 lands on VSS and loads DETR, which carries no signal.
+
+The 9.5 fF (Cx) lies in parallel with Ccp, so the extracted divider is
+alpha_x = (Ccp + Cx)/(Ccp + Cx + Cd), with Cd the rest of DET's load, while on silicon
+alpha = Ccp/(Ccp + Cd). The gain goes with alpha^2, so the silicon gain is the extracted gain times
+(alpha/alpha_x)^2. Cd follows from alpha_x as the model bench measures it on the extracted core (ALPHA
+under Real-number model), and Ccp from the kit's MIM parameters for the 9.85 um tap at the corner (area
+capacitance 2.00, 2.23 and 1.78 fF/um^2, edge bias 0.15, 0.245 and 0.055 um):
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| Ccp | 200.0 fF | 227.3 fF | 174.6 fF |
+| alpha_x, extracted (model bench) | 0.915 | 0.923 | 0.906 |
+| Cd = (Ccp + Cx)(1 - alpha_x)/alpha_x | 19.5 fF | 19.8 fF | 19.1 fF |
+| alpha = Ccp/(Ccp + Cd) | 0.911 | 0.920 | 0.901 |
+| factor on the extracted gain, (alpha/alpha_x)^2 | 0.992 | 0.994 | 0.990 |
+
+The factor applies to every extracted gain, the conversion gain of the chain and the drawn core's own
+gain alike, which therefore read 0.6 to 1.0% high. For example, the conversion gain at ff_hot in the
+datasheet, 6.49 V^-1 from the clean-clone CI run of 2026-12-24 at commit 1152293, is
+6.49 x 0.990 = 6.42 V^-1 on silicon by hand, still 28% over the limit of 5 V^-1. alpha_x was measured on
+the layout before the repairs, which moved the extracted gain by 0.3 to 0.4%. Even if all of that were a
+change of Cd (about 2%), the factors would move by less than 0.0002. The model takes ALPHA from the same
+extraction, so the row model compares like with like, while the model's absolute gain carries the same
+factor.
+
+The filters' extra 147 fF leaves the gain alone, because the gain is set at DC by the detector's shift
+and the resistive loading. It lengthens the extracted filter time constant by about 5%, so the
+extracted wake-up and phase drift are slightly pessimistic.
 
 ## Real-number model (model/acardet_model.sv): R11, S2
 
@@ -550,7 +536,7 @@ does, and OUT = VREF + Vos + G (INA - INB), clamped to the floor and ceiling of 
 with one time constant tau_a. In power-down both filters move toward the level V_off at which leakage
 holds them, OUT discharges through its 10 kOhm and 10 pF load, and the supply current is the
 powered-down one. At small signal the conversion gain is (G/10) L alpha^2 / (2 n Vt). Temperature enters
-through Vt and nothing else: L and alpha are held at the values of the corner, although rd = n Vt / IB,
+through Vt and nothing else. L and alpha are held at the values of the corner, although rd = n Vt / IB,
 and with it L, moves with temperature.
 
 Every parameter comes from a block simulation that the model bench (benches/model.py) makes at the corner,
@@ -579,7 +565,8 @@ filters to settle after the RF step, and a 30 mVrms pair (14 us). Both readings 
 with the zero subtracted, and model_err_pct is their distance in % of the transistors'. The bench takes
 about 4 core-minutes a corner, most of it the reference.
 
-`signoff sim signoff/acardet.toml model` at each corner, core extracted, 2026-12-24:
+The parameters that `signoff sim signoff/acardet.toml model` took at each corner (core extracted, on the
+layout before the repairs of commit 202a3ee, 2026-12-24):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -590,31 +577,19 @@ about 4 core-minutes a corner, most of it the reference.
 | OUT_MIN, OUT_MAX | 0.014, 0.721 V | 0.015, 0.701 V | 0.016, 0.711 V |
 | V_FILTER, V_OFF | 0.484, 0.113 V | 0.535, 0.094 V | 0.407, 0.191 V |
 | TAU_FILTER, TAU_AMP | 0.34, 0.26 us | 0.39, 0.34 us | 0.31, 0.21 us |
-| reading, model | 69.26 mV | 75.41 mV | 58.57 mV |
-| reading, transistors | 69.28 mV | 74.59 mV | 58.62 mV |
-| model_err_pct (limit 5) | 0.03 | 1.09 | 0.10 |
-| model gain_v2, t_wake_us | 7.70 V^-1, 2.72 us | 8.38 V^-1, 3.48 us | 6.51 V^-1, 1.99 us |
 
-The transistors' gain in the chain bench was 7.68, 8.34 and 6.49 V^-1 and its wake-up 2.1 to 3.4 us (the
-clean-clone CI run of 2026-12-24). The model's wake-up is its own figure and is compared with nothing.
+The model's error against the transistors (row model) is in the datasheet, and the two readings behind
+it in doc/verification.md.
 
 ### Clip level (S2)
 
 `make clip` runs the model bench at 100 mVrms (signoff/clip/acardet_clip.toml, outside CI), where the
 amplifier clips, and gives the highest line voltage at which OUT stays 20 mV away from both clip levels
-in either phase, from the model's equations at the corner's parameters. The run of 2026-12-24 (core
-extracted):
-
-| | tt | ss_cold | ff_hot |
-|---|---|---|---|
-| reading at 100 mVrms, model | 352.95 mV | 342.66 mV | 347.81 mV |
-| reading at 100 mVrms, transistors | 353.02 mV | 343.13 mV | 347.87 mV |
-| model against transistors | 0.02% | 0.14% | 0.02% |
-| highest unclipped level (model) | 71.5 mVrms | 68.1 mVrms | 76.8 mVrms |
-
-At 100 mVrms the reading is set by the clip levels (a gain of 3.4 to 3.5 V^-1 against 6.5 to 8.4 in the
-linear range), and the model's clamp follows the transistors to 0.14%. Levels above 68 mVrms are
-therefore not measured by the macro at VREF 0.36 V.
+in either phase, from the model's equations at the corner's parameters. At 100 mVrms the reading is set
+by the clip levels, and the comparison of the model's clamp with the transistors there checks the
+model's clipping. The highest unclipped level and the clipped reading are in the datasheet, and the
+model's readings beside the transistors' in doc/verification.md. Levels above the least unclipped level
+are not measured by the macro at VREF 0.36 V.
 
 ## Sequencer benches
 
@@ -642,10 +617,6 @@ whole. A bench that does not reach its end prints no count, and the rtl bench th
 | reset in a phase | every output is 0 within 1 ns, OUT decays through the load, and the count restarts on release |
 | ready never high with pd_n low | over the whole run, looked at 1 ps after every change of either |
 
-Both benches give failures = 0 and reset_unknown = 0 (2026-12-24). With
-tests/faults/seq_chop_not_cleared.patch applied to a copy, chop is never known in simulation, and the rtl
-bench gives failures = 21 and reset_unknown = 53609.
-
 ## Sequencer flow (flow/)
 
 The sequencer is taken through the stock OpenROAD flow on sky130hd by flow/run.sh (`make flow`), with a
@@ -656,14 +627,14 @@ with a 5% early and late derate on cell and net delays and a hold margin of 0.1 
 view, so the fast corner is timed at 1.95 V. The routing violations are the detailed router's DRC and
 antenna counts from its metrics file. The slack is read from OpenSTA, run once for each corner on the
 routed netlist and on the SPEF that the flow extracts with its one set of nominal rules, because the
-flow's own final slack is one figure over both corners. The run of 2026-12-24 (`signoff sim` of the flow
-bench) gave no violation, a worst setup slack of 7.75 ns at the slow corner (the combinational pd_n path)
-and a worst hold slack of 0.16 ns at the fast corner (the synchroniser). It takes about 1.6 core-minutes.
+flow's own final slack is one figure over both corners. The violations and both slacks are in the
+datasheet. In the flow bench's run of 2026-12-24 the worst setup path was the combinational pd_n path at
+the slow corner, and the worst hold path the synchroniser at the fast corner.
 
 ## Planted faults
 
 Each fault is a patch that signoff applies to a copy of the project, after which the row it names must
-fail at some corner.
+fail at some corner. What each fault gave is in doc/verification.md.
 
 | patch | slip | row that fails |
 |---|---|---|

@@ -11,11 +11,12 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   matching of IB_DET and IB_REP near 1% with the LVT devices' larger mismatch constant.
 
 ## Detector: a short diode is fastest but mismatched, a long one loads the tap
-- Failed: 12/0.5 um gave Cgg = 23 fF (over the 20 fF Cdet budget, alpha down, 8.0 /V at tt);
-  3.6/0.15 um gave 9.9 /V but sigma(Vth) = 7 mV a device, about 100 mV rms of offset at OUT.
-  Scratch transients of the detector at tt, ss and ff.
+- Failed: 12/0.5 um gave Cgg = 23 fF (over the 20 fF Cdet budget, alpha down, 8.0 /V at tt).
+  3.6/0.15 um gave 9.9 /V, but its gate of 0.54 um^2 has sigma(Vth) = 7 mV a device, about 100 mV rms of
+  offset at OUT. Scratch transients of the detector at tt, ss and ff, 2026-12-23.
 - Cause: Cgg grows with the gate area that matching needs.
-- Fix: 6/0.25 um in two units (sigma 4.5 mV a device, Cgg 5.7 fF, 9.07 /V at tt).
+- Fix: 6/0.25 um in two units (sigma 4.5 mV a device and about 63 mV rms at OUT, Cgg 5.7 fF, 9.07 /V
+  at tt).
 
 ## Chopper: powered-down leakage of minimum-length PMOS
 - Failed: 173 nA from VDD at ff_hot with the chopper powered down (block budget 50 nA).
@@ -60,8 +61,8 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - R2's body capacitance to ground is a distributed delay (about R2 C/6 = 0.15 us) with a notch in the
   feedback factor near 1 MHz. A large C2 (48 fF) made the phase margin look good (76 to 106 deg) while the
   step rang (6% overshoot) and settled in 2.1 to 3.9 us. Fix: n-wells tied to the driven end under 7 of the
-  10 units, C2 = 20 fF: 67 to 76 deg and 1.2 to 1.7 us. A loop with a capacitor across its feedback resistor is checked by its step
-  response too, not by its phase margin alone.
+  10 units, C2 = 20 fF: 67 to 76 deg and 1.2 to 1.7 us. A loop with a capacitor across its feedback
+  resistor is checked by its step response too, not by its phase margin alone.
 - pfet_01v8 at W = 1 um, L = 8 um stops the ss model with mismatch on a fatal model error (Pclm < 0).
   Fix: W = 1.2 um.
 - A 0.5/8 um cascode-bias diode pushed its current source out of saturation at ss_cold (0.69 uA). Fix:
@@ -78,10 +79,12 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Cause: the class-A stage's ceiling is 10 kOhm x I(XMP9), and the 72 source units copied one 2/0.5 um
   PMOS master in moderate inversion, whose threshold mismatch spread the ceiling by 67 mV (1 sigma) around
   0.69 V. VREF sat at the detector's DC level, 0.22 V under the ceiling and 0.46 V over the floor.
-- Fix: VREF 0.36 V, the middle of the range over which the loaded amplifier follows it at ss_cold; PMOS
-  bias unit 1/2 um and a master of two units at 2 uA (ceiling sigma 32 mV). The project's row
-  output_headroom holds it: 163 mV at ss_cold, 187 mV at tt, 186 mV at ff_hot. Neither change alone holds
-  the row.
+- Over 100 samples at ss_cold the first cut gave -27 mV for mean less 3 sigma, with one sample clipped
+  at zero RF (`signoff sim` of bench headroom with 100 samples, schematic, 2026-12-24).
+- Fix: VREF 0.36 V, the middle of the range over which the loaded amplifier follows it at ss_cold, and a
+  PMOS bias unit of 1/2 um with a master of two units at 2 uA (ceiling sigma 32 mV). The project's row
+  output_headroom holds the case. Neither change alone holds the row (doc/verification.md, which has the
+  runs before and after).
 
 ## Current bench: trapezoidal ringing in power-down
 - Failed: in the first whole CI run (2026-12-23) the current bench at tt stopped on "supply current
@@ -90,8 +93,8 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   in power-down, a numerical oscillation of the integration rule, not of the circuit; the 10 ns
   linearized samples aliased it and the window mean came out negative (at ss_cold and ff_hot it was
   biased high instead: 29 and 32 nA).
-- Fix: Gear integration and steps of at most 10 ns in that bench. Powered down: 0.34 nA at tt, 0.18 nA at
-  ss_cold, 24 nA at ff_hot, flat to 0.01 nA over the window (signoff sim current, schematic).
+- Fix: Gear integration and steps of at most 10 ns in that bench. The powered-down current is then flat
+  to 0.01 nA over the window and positive at every corner (signoff sim current, schematic).
 
 ## Drawn core (layout/acardet_core.tcl)
 - Magic's `load` of a cell that is already on disk reads it, so a rerun of the script drew every
@@ -109,9 +112,10 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   pin's metal in the top cell under each label.
 
 ## RF benches: figures of the first cut not converged (design review V3)
-- Failed: with reltol 1e-3, vntol 1e-6 and abstol 1e-12 the chain read 7.27 V^-1 at tt (first cut,
-  schematic, 2026-12-24), against 8.07 at reltol 1e-5 and a step of 1/20 of the RF period; the square-law bench's
-  3 mVrms reading still moved by 0.5% between reltol 1e-4 and 1e-5.
+- Failed: with reltol 1e-3, vntol 1e-6 and abstol 1e-12 the chain read 7.27, 7.88 and 6.08 V^-1 at tt,
+  ss_cold and ff_hot (first cut, schematic, the run of 2026-12-23). At tt that is about 10% under the
+  8.07 V^-1 read at reltol 1e-5 with a step of 1/20 of the RF period (first cut, schematic, 2026-12-24).
+  The square-law bench's 3 mVrms reading still moved by 0.5% between reltol 1e-4 and 1e-5.
 - Cause: the rectified shift sits inside Newton's tolerance band at small levels.
 - Fix: tolerances and largest step chosen per bench by convergence runs (doc/design.md, "Solver settings and
   run time").
@@ -173,5 +177,5 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   while the chain read 75.09 mV (`signoff sim` of the model bench at ss_cold, 2026-12-24).
 - Cause: the RF came on at the edge of the phase that was read. With the filters' 0.39 us time constant
   at ss_cold, 1.5 us after the edge leaves about 2% of the shift still to come.
-- Fix: one 2 us phase after the RF step is not read, so the run is 14 us. The reference then read
-  74.59 mV at ss_cold (model error 1.09%) and 69.28 mV at tt (0.03%).
+- Fix: one 2 us phase after the RF step is not read, so the run is 14 us. The model's error at ss_cold
+  then fell from 2.5% to the figure of the row model (datasheet, readings in doc/verification.md).
