@@ -2,7 +2,7 @@ ACARDET output headroom: zero-RF OUT in both chopper phases against the ceiling 
 .include benches/macro.inc
 .include benches/bench_env.inc
 
-.param t_pd=0.5u t_chop=10.5u t_high=14.5u t_low=17.5u t_stop=20.5u t_read=1u
+.param t_chop=1u t_high=5u t_low=8u t_stop=11u t_read=1u
 * VREF below VSS is a stimulus of this bench alone. The n-well under the VREF-side resistors is modelled
 * as a capacitance, so no junction conducts as it would on silicon.
 .param vref_high=1.1 vref_low=-0.3
@@ -18,8 +18,8 @@ ACARDET output headroom: zero-RF OUT in both chopper phases against the ceiling 
 Rsrc rf 0 50
 Rline rf 0 50
 
-* tester
-Vpd pd_src 0 PWL(0 0 {t_pd} 0 {t_pd + 0.5n} {vdd})
+* tester, awake from the start: the operating point is the settled state at zero RF with CHOP low
+Vpd pd_src 0 {vdd}
 Rpd pd_src pd_n 200
 Vchop chop_src 0 PWL(0 0 {t_chop} 0 {t_chop + 0.5n} {vdd})
 Rchop chop_src chop 200

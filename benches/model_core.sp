@@ -3,8 +3,7 @@ ACARDET model parameters: the core alone, loaded as in the macro
 .csparam vrms_mv={vrms_mv}
 .csparam frf_hz={frf_ghz*1e9}
 .csparam t_state={t_state}
-.csparam t_stop={2*t_state}
-.csparam t_step={0.05/(frf_ghz*1e9)}
+.csparam t_step={0.1/(frf_ghz*1e9)}
 .csparam t_pd={t_pd}
 .csparam t_wake={t_wake}
 .csparam vdd_v={vdd}
@@ -66,19 +65,16 @@ set wr_singlescale
 set wr_vecnames
 wrdata core_wake.dat fdet frep pd_n
 
-* rectified shift at 30 mVrms, RF on and then off at the same step
+* rectified shift at 30 mVrms against the operating point at zero RF, largest step 1/10 of the period
 alter cvg = 10n
 alter @vpd[pwl] = [ 0 $&vdd_v 1 $&vdd_v ]
-let t_off = t_state + 1n
-alter @vlvl[pwl] = [ 0 $&vrms_mv $&t_state $&vrms_mv $&t_off 0 ]
+alter @vlvl[pwl] = [ 0 $&vrms_mv 1 $&vrms_mv ]
 save fdet frep
-tran $&t_step $&t_stop 0 $&t_step
+tran $&t_step $&t_state 0 $&t_step
 let vdiff = v(frep) - v(fdet)
 let t_on0 = t_state - 1u
-let t_off0 = t_stop - 1u
 meas tran diff_on avg vdiff from=$&t_on0 to=$&t_state
-meas tran diff_off avg vdiff from=$&t_off0 to=$&t_stop
-let shift_mv = 1e3*(diff_on - diff_off)
+let shift_mv = 1e3*(diff_on - (op1.v_frep - op1.v_fdet))
 echo "shift_mv = $&shift_mv"
 .endc
 .end

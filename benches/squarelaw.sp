@@ -4,17 +4,17 @@ ACARDET square law: readings at 0, 3, 5, 10, 20 and 30 mVrms, 2.4 GHz
 .include benches/short_phase.inc
 
 * rf level, one phase pair each, rising so that each step is small against the last
-Vlvl lvl 0 PWL(0 0 8.002u 0 8.003u 3 12.002u 3 12.003u 5 16.002u 5 16.003u 10 20.002u 10 20.003u 20
-+ 24.002u 20 24.003u 30)
+Vlvl lvl 0 PWL(0 0 4.002u 0 4.003u 3 8.002u 3 8.003u 5 12.002u 5 12.003u 10 16.002u 10 16.003u 20
++ 20.002u 20 20.003u 30)
 Vfghz fghz 0 2.4
 Brf emf 0 V = 2*sqrt(2)*1e-3*v(lvl)*sin(2*pi*1e9*v(fghz)*time)
 
-* reltol 1e-5 because the 3 mVrms reading moves 0.5% from 1e-4; largest step 1/10 of the RF period.
-* A tighter reltol at this step hands the step to the truncation-error control, which reads 0.5% low.
-.options reltol=1e-5 vntol=1e-10 abstol=1e-15
+* tolerances and largest step (1/5 of the RF period) from the convergence runs
+* A step of 1/4 of the period reads 30 mVrms 1.5% high.
+.options reltol=1e-4 vntol=1e-9 abstol=1e-14
 .control
 save out chop lvl fghz vdd
-tran 2n 28.05u 0 41.7p
+tran 2n 24.05u 0 83.3p
 linearize
 set wr_singlescale
 set wr_vecnames
