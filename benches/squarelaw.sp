@@ -10,7 +10,7 @@ Vfghz fghz 0 2.4
 Brf emf 0 V = 2*sqrt(2)*1e-3*v(lvl)*sin(2*pi*1e9*v(fghz)*time)
 
 * tolerances and largest step (1/5 of the RF period) from the convergence runs
-* A step of 1/4 of the period reads 30 mVrms 1.5% high.
+* A step of 1/4 of the period reads 30 mVrms 2.4% high.
 .options reltol=1e-4 vntol=1e-9 abstol=1e-14
 .control
 save out chop lvl fghz vdd

@@ -140,22 +140,24 @@ documents alone.
        would not finish on a 2-core machine within 120 minutes.
      - high
      - Converged tolerances with the largest step that holds (V3), PHASE 180 cycles, 2 us phases in the
-       flatness and square-law benches; .ci/run prints its CPU total.
-     - the CPU total that .ci/run prints: 139.2 core-minutes and 24.6 minutes on 8 cores in the
-       clean-clone run of 2026-12-24 with every row of the specification and four planted faults in
-       (102.8 and 17.8 before the model, rtl and flow benches), against 227 and 41 in the first cut; the
-       CPU of each bench before and after in doc/design.md (Solver settings and run time).
+       flatness and square-law benches, bench plans that start awake from the operating point, and the
+       core's shift against its operating point; .ci/run prints its CPU total.
+     - the CPU total that .ci/run prints: 40.9 core-minutes and 6.9 minutes on 8 cores in the
+       clean-clone run at commit 34b5128 (2026-12-24), where the settings and plans of commit 360e8a2
+       come to about 95 core-minutes on the same machine. Earlier clean-clone runs on other machines
+       took 139.2 and 146.7 core-minutes, and 227 in the first cut. The CPU of each bench at tt is in
+       doc/design.md (Run time), and the former plans' in doc/verification.md.
    * - V3
      - With reltol 1e-3, vntol 1e-6 and abstol 1e-12 the rectified shift was 6 to 11% low at 30 mVrms and
        2 dB low at 5 mVrms, in every gain and square-law figure.
      - high
-     - Tolerances and the largest step chosen for each RF bench by convergence runs: chain 1e-4, 1e-9,
-       1e-14 at 1/10 of the RF period; flatness and squarelaw 1e-5, 1e-10, 1e-15 at 1/10; core the
-       same at 1/20.
-     - the convergence runs in doc/design.md (Solver settings and run time): half the step and a tenth
-       of the tolerances at the fixed step move no gain by 0.25% and no square-law error by 0.01 dB; the
-       literal tenth-tolerance runs of squarelaw and flatness read 0.52% and 0.81% low under ngspice's
-       step control, which is recorded there.
+     - Tolerances and the largest step chosen for each RF bench by convergence runs: chain, flatness,
+       squarelaw and the model's reference 1e-4, 1e-9, 1e-14 at 1/5 of the RF period (the chain with
+       xtrtol 7); core and the model's core run 1e-5, 1e-10, 1e-15 at 1/10.
+     - the convergence runs in doc/verification.md (Solver settings): half the step moves no gain by
+       more than 0.26% and no square-law error by more than 0.005 dB, and the 3 mVrms reading by 0.47%.
+       A tenth of the tolerances at the fixed step (trtol 70) moves no figure by more than 0.04%. The literal tenth-tolerance
+       runs fall under ngspice's step control and read up to 0.82% off, which is recorded there.
    * - L1
      - Magic's sky130A rules place the MIM top plate after metal4, so the extraction counts the metal4
        over a MIM's own top plate as coupling to its bottom plate (9.5 fF from RF to DET on the tap,
@@ -213,9 +215,9 @@ documents alone.
        and the datasheet gave (clean-clone CI run with the repairs, 2026-12-24).
      - medium
      - The README gives no figure and points to the datasheet. The datasheet's figures are refreshed from
-       the clean-clone CI run of the step that changes them, and name that run. Until then they name the
-       run at commit 1152293 and say that it predates the repairs.
-     - the datasheet against the spec/table.md of that CI run.
+       the clean-clone CI run of the step that changes them, and name that run: now commit 34b5128,
+       with the repaired layout and the present bench settings.
+     - the datasheet's figures against the spec/values.csv of that CI run, read figure by figure.
    * - M2
      - L1 was not said in the design notes, and this table had no rows for L1 to L5.
      - low

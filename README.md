@@ -77,14 +77,14 @@ On a fresh machine these two commands do all the set-up that each needs:
 
 `make demo` builds the sequencer (`make rtl`) and the drawn core (`make layout`), and runs
 `signoff sim signoff/acardet.toml chain --corner tt`. It prints gain_v2 (the tester's reading over
-10 Vrms^2), reading_mv, t_wake_us and the project's sequencer rows, and takes about 6 minutes on one
+10 Vrms^2), reading_mv, t_wake_us and the project's sequencer rows, and takes about 2.5 minutes on one
 core. `make test` runs the measurement code's unit tests, the sequencer's Icarus bench, `signoff run`
 whole on every configuration in signoff/, and prints signoff/pending. Magic must be on PATH for
 `make layout`.
 
 Outside CI, `make crossings` runs each block's shortest bench and the chain at the six crossings of
-signoff/crossings/corners.toml (about 40 core-minutes), and `make clip` runs the model against the
-transistors at 100 mVrms at the three corners (about 12 core-minutes). `make flow` takes the sequencer
+signoff/crossings/corners.toml (about 18 core-minutes), and `make clip` runs the model against the
+transistors at 100 mVrms at the three corners (about 5 core-minutes). `make flow` takes the sequencer
 through the OpenROAD flow, `make rtl-bench` runs the sequencer's two Icarus benches, and
 `make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run.
 

@@ -86,21 +86,20 @@ Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) 
 85 C, resistors and capacitors low). **Extracted** means the drawn core extracted (capacitance only)
 with the chopper and amplifier as schematics, **schematic** that no drawn part is in the bench, and
 **model** a figure of the real-number model. Every figure comes from one run, `.ci/run` in a clean
-clone at commit 1152293 on 2026-12-24 (`signoff run` on signoff/acardet.toml and
-signoff/acardet_core.toml), except the clip levels, which come from `make clip` of the same day. That run
-predates the drawn core's repairs of commit 202a3ee, and the CI run with the repairs read the extracted
-gain 0.3 to 0.4% lower (design review M1).
+clone at commit 34b5128 on 2026-12-24 (`signoff run` on signoff/acardet.toml and
+signoff/acardet_core.toml, the figures of each corner from its spec/values.csv), except the clip levels,
+which come from `make clip` at the same commit and date.
 
 | characteristic | tt | ss_cold | ff_hot | limit | bench | netlist |
 |---|---|---|---|---|---|---|
-| conversion gain, reading / (10 Vrms^2) | 7.68 | 8.34 | 6.49 V^-1 | at least 5 | chain | extracted |
-| wake-up, to 2% of the RF's change at OUT | 2.68 | 3.36 | 2.12 us | at most 10 | chain | extracted |
-| settle margin, READY after OUT has settled, 50 MHz clock | | 8.68 | 9.92 us | at least 0 | chain | extracted |
-| phase drift before the reading window, in % of the RF's change, 50 MHz clock | | 0.596 | 0.021 % | at most 2 | chain | extracted |
-| flatness, 1.5 to 3.0 GHz | 1.11 | 1.56 | 0.90 % | at most 15 | flatness | extracted |
-| square-law error, 5 to 30 mVrms | 0.110 | 0.122 | 0.083 dB | at most 1 | squarelaw | extracted |
-| square-law error, 5 to 30 mVrms, 8 mismatch samples | 0.109 to 0.110 dB | | | at most 1 | squarelaw | extracted |
-| square-law error, 3 to 30 mVrms | 0.123 | 0.135 | 0.094 dB | at most 1 (stretch) | squarelaw | extracted |
+| conversion gain, reading / (10 Vrms^2) | 7.66 | 8.33 | 6.48 V^-1 | at least 5 | chain | extracted |
+| wake-up, to 2% of the RF's change at OUT | 2.68 | 3.37 | 2.12 us | at most 10 | chain | extracted |
+| settle margin, READY after OUT has settled, 50 MHz clock | 9.37 | 8.68 | 9.92 us | at least 0 | chain | extracted |
+| phase drift before the reading window, in % of the RF's change, 50 MHz clock | 0.146 | 0.596 | 0.021 % | at most 2 | chain | extracted |
+| flatness, 1.5 to 3.0 GHz | 1.07 | 1.52 | 0.88 % | at most 15 | flatness | extracted |
+| square-law error, 5 to 30 mVrms | 0.117 | 0.130 | 0.090 dB | at most 1 | squarelaw | extracted |
+| square-law error, 5 to 30 mVrms, 8 mismatch samples | 0.116 to 0.117 dB | | | at most 1 | squarelaw | extracted |
+| square-law error, 3 to 30 mVrms | 0.130 | 0.143 | 0.100 dB | at most 1 (stretch) | squarelaw | extracted |
 | insertion loss, active | 0.014 | 0.014 | 0.014 dB | at most 0.2 | insertion | extracted |
 | insertion loss, powered down | 0.010 | 0.010 | 0.010 dB | at most 0.2 | insertion | extracted |
 | supply current, active | 86.3 uA | | | at most 150 | current | extracted |
@@ -108,17 +107,13 @@ gain 0.3 to 0.4% lower (design review M1).
 | phase margin of the amplifier | 71.4 | 72.7 | 68.9 deg | at least 45 | stability | schematic |
 | output headroom, mean less 3 sigma of 30 samples | 211 | 188 | 200 mV | at least 120 | headroom | extracted |
 | noise at the detector node (.noise estimate) | 149 | 147 | 159 uV | at most 50 (stretch, unmet) | noise | extracted |
-| gain of the drawn core alone | 7.70 | 8.39 | 6.51 V^-1 | at least 5 | core | extracted |
-| model against transistors, reading at 30 mVrms | 0.03 | 1.09 | 0.10 % | at most 5 | model | extracted and model |
+| gain of the drawn core alone | 7.69 | 8.39 | 6.51 V^-1 | at least 5 | core | extracted |
+| model against transistors, reading at 30 mVrms | 0.10 | 1.29 | 0.04 % | at most 5 | model | extracted and model |
 | highest unclipped level | 71.5 | 68.1 | 76.8 mVrms | | clip | model |
 | reading at 100 mVrms, transistors (clipped) | 353.0 | 343.1 | 347.9 mV | | clip | extracted |
 
-The settle margin and the phase drift are the project's own rows (signoff/acardet.toml). That run's
-table gives each as its worst, at ss_cold, and its least and greatest over the corners. The settle margin
-is the time from EN to READY, 602 cycles or 12.04 us at every corner, less the wake-up. Its greatest is
-therefore at ff_hot (12.04 - 2.12 = 9.92 us, as the run gave), and at tt it is 12.04 - 2.68 = 9.36 us by
-hand. The phase drift's least is placed at ff_hot, the corner with the fastest filters, and its figure at
-tt is not in that table.
+The settle margin and the phase drift are the project's own rows (signoff/acardet.toml). The settle
+margin is the time from EN to READY, 602 cycles or 12.04 us at every corner, less the wake-up.
 
 The extracted gains, the conversion gain and the drawn core's gain alike, read high because the
 extraction counts the metal4 over each tap's top plate as coupling to its bottom plate, which the top

@@ -65,7 +65,7 @@ and 0.81 at ff_hot, the same on both inputs (the chopper does not average it).
 
 Gain by hand: tt 9.07 x 0.83 = 7.5 V^-1; ff_hot 7.92 x (0.94/0.95)^2 x 0.81 = 6.3 V^-1 (limit 5). The
 datasheet gives the measured conversion gain (bench chain) and the drawn core's own gain (bench core). In
-the clean-clone CI run of 2026-12-24 at commit 1152293 the chain's gain lies 0.3 to 0.6% under the core's
+the clean-clone CI run of 2026-12-24 at commit 34b5128 the chain's gain lies 0.4 to 0.7% under the core's
 at each corner, which is what the chopper and the amplifier's gain error cost.
 
 ## Bias mirror (cells/mirror.spice)
@@ -138,178 +138,75 @@ some 20 times looser.
 
 The detector's rectified shift is a DC effect of second order in the RF, far smaller than the node voltages,
 so Newton's tolerances and the integration step decide how much of it a transient shows (design review V3).
-Each RF bench's tolerances and largest step were chosen by convergence runs at tt (`signoff sim` on a copy
-of signoff/acardet.toml whose bench deck is the variant, 2026-12-24): a run at a tenth of each tolerance and
-a run at half the step must move the gain by under 0.5% and the square-law error by under 0.05 dB, the 3
-mVrms reading included. The runs of one comparison used one frozen copy of the cells. Three netlists appear
-below: the first cut (commit 7617f05, schematic), the first cut with the drawn core extracted (capacitance
-only), and the current macro (commit 4620d4c, VREF 0.36 V, drawn core extracted), which is what the benches
-now simulate.
+Each RF bench runs at a largest step that the truncation-error control never shortens, with the loosest
+tolerances that pass the project's convergence rule: a run at a tenth of each tolerance and a run at half
+the step must move every gain by under 0.5% and every square-law error by under 0.05 dB, the 3 mVrms
+reading included. The runs that chose the settings are in doc/verification.md.
 
-| bench | reltol | vntol | abstol | largest step |
-|---|---|---|---|---|
-| chain | 1e-4 | 1e-9 | 1e-14 | 41.7 ps, 1/10 of the period at 2.4 GHz |
-| flatness | 1e-5 | 1e-10 | 1e-15 | 33.3 ps, 1/10 of the period at 3.0 GHz |
-| squarelaw | 1e-5 | 1e-10 | 1e-15 | 41.7 ps |
-| core | 1e-5 | 1e-10 | 1e-15 | 20.8 ps, 1/20 of the period |
+| bench | reltol, vntol, abstol | largest step | simulated time |
+|---|---|---|---|
+| chain | 1e-4, 1e-9, 1e-14 | 83.3 ps, 1/5 of the period at 2.4 GHz | 27.5 us |
+| flatness | 1e-4, 1e-9, 1e-14 | 66.7 ps, 1/5 of the period at 3.0 GHz | 20 us |
+| squarelaw | 1e-4, 1e-9, 1e-14 | 83.3 ps | 24 us |
+| model, transistor reference (model_ref.sp) | 1e-4, 1e-9, 1e-14 | 83.3 ps | 10 us |
+| core, and the model's core run (model_core.sp) | 1e-5, 1e-10, 1e-15 | 41.7 ps, 1/10 of the period | 3.5 us |
+| headroom | 1e-4, 1e-7, 1e-14, Gear | 10 ns | 11 us |
+| current | 1e-4, 1e-7, 1e-14, Gear | 10 ns | 35 us |
 
-Two effects set these choices. At reltol 1e-4 the 3 mVrms reading (0.76 mV at OUT) still moved by 0.5% when
-the tolerances were divided by ten, while at 1e-5 it did not move in six digits, so the square-law bench
-runs at 1e-5, and the flatness bench, built the same way, with it. The 30 mVrms readings were equal at 1e-4
-and 1e-5. The second effect is ngspice's truncation-error control. While the step stays at its largest
-throughout, steps from 1/10 to 1/40 of the RF period agree within 0.04%. Where the tolerances are tight
-enough that the error control shortens the step (a fifth to a third of all time points rejected), the 30
-mVrms reading comes out 0.3 to 1.1% low and the run costs up to three times more. This happened at reltol
-1e-5 with a step of 1/10 in the chain, at 1e-5 with 1/5 and at 1e-6 with 1/10 in the square-law bench, and
-at 1e-6 with 1/10 in the flatness and core benches. Each bench therefore keeps its step at its largest at
-the chosen tolerances (rejected points under 0.1%). Where the literal tenth-tolerance run falls under the
-error control, the same run was repeated with trtol raised from 7 to 70, which keeps the base run's step
-control and changes Newton's tolerances alone. The chain stays at 1e-4 because at 1e-5 it needs half the
-step to stay out of the error control, which costs twice as much, and its one reading is at 30 mVrms.
+Where the step control shortens the step (a fifth to a third of the time points rejected), the 30 mVrms
+reading comes out 0.3 to 1.1% low and the run costs up to three times more. A tenth of the tolerances at
+the chosen step falls into that regime in every RF bench, so the tenth-tolerance run is repeated with trtol
+raised from 7 to 70, which keeps the base run's step and changes Newton's tolerances alone. ngspice lowers
+trtol to 1 in a circuit with XSPICE devices, such as the chain's sequencer, which cut the chain's step at
+1/5 of the period and read its gain 0.7% low. The chain therefore sets xtrtol to 7, the value of the other
+benches. A step of 1/4 of the period reads 30 mVrms 2.4% high, so 1/5 is the largest. The core bench
+keeps the tighter tolerances at 1/10 of the period because it is short, and half its step moves its gain
+by 0.26%. Device bypass was tried on the RF benches and rejected. It moved the 3 mVrms reading by 2.5% and
+made the runs 8 to 14% slower.
 
-### Convergence runs
+### Bench plans
 
-Square-law bench, first cut (schematic), tt, 2 us phases. Points are the accepted time points and, after the
-slash, the rejected ones; CPU is the whole `signoff sim` on one core.
+The flatness, square-law, model-reference and headroom benches drive CHOP themselves and start awake. The
+operating point is then the settled state at zero RF, so the zero pair takes the first two 2 us phases and
+each later RF state one pair. Each reading averages the last 0.5 us of its phase. The RF changes 2 ns
+after a falling CHOP edge, so the pair's first phase follows the step. The model's reference discards the
+phase after its RF step and reads the pair after it, because at ss_cold the filters still carry 2% of the
+shift 1.5 us after the step. The core bench and the model's core run take the shift against the core's
+operating point at zero RF, so their transients hold the RF on for 3.5 us and have no RF-off part. The
+wake-up from power-down is judged by the chain alone, which runs the sequencer at 50 MHz through its
+settle count and four 3.6 us phases, with the RF on until the zero pair.
 
-| run | tolerances | step | fit_gain_v2 | reading_3mv | sq_err_db | sq_err_3mv_db | points | CPU |
-|---|---|---|---|---|---|---|---|---|
-| chosen | 1e-5, 1e-10, 1e-15 | T/10 | 8.2951 | 0.75928 mV | 0.1231 | 0.1377 | 673683 / 411 | 4.9 min |
-| half step | 1e-5, 1e-10, 1e-15 | T/20 | 8.2931 (-0.02%) | 0.75909 (-0.02%) | 0.1230 | 0.1377 | 1349135 / 215 | 9.3 min |
-| tenth, trtol 70 | 1e-6, 1e-11, 1e-16 | T/10 | 8.2951 (0.00%) | 0.75928 (0.00%) | 0.1231 | 0.1377 | 673677 / 406 | 4.5 min |
-| tenth | 1e-6, 1e-11, 1e-16 | T/10 | 8.2523 (-0.52%) | 0.75928 (0.00%) | 0.1231 | 0.1423 | 1122076 / 232214 | 8.1 min |
-| review's settings | 1e-4, 1e-9, 1e-14 | T/10 | 8.2951 | 0.75550 (-0.50%) | 0.1231 | 0.1334 | 672894 / 49 | 4.8 min |
-| same, half step | 1e-4, 1e-9, 1e-14 | T/20 | 8.2890 | 0.75306 | 0.1209 | 0.1291 | 1348686 / 1 | 9.4 min |
-| same, double step | 1e-4, 1e-9, 1e-14 | T/5 | 8.3035 | 0.76002 | 0.1232 | 0.1379 | 337141 / 135 | 2.4 min |
-| double step | 1e-5, 1e-10, 1e-15 | T/5 | 8.3061 | 0.76006 | 0.1774 | 0.1919 | 565813 / 131092 | 4.4 min |
-| T/3 | 1e-5, 1e-10, 1e-15 | T/3 | 8.2527 | 0.77880 | 0.1494 | 0.1906 | 581500 / 186250 | 4.5 min |
-
-The literal tenth-tolerance run moves the fit gain by 0.52%, just over the bound, and is the error control
-at work: the same tolerances with the base run's step control (trtol 70) move nothing.
-
-Core bench, first cut's core (schematic), tt, gain_v2 at 30 mVrms and at 3 mVrms (vrms_mv = 3).
-
-| run | tolerances | step | gain_v2, 30 mVrms | gain_v2, 3 mVrms | points (30 mVrms) | CPU |
-|---|---|---|---|---|---|---|
-| chosen | 1e-5, 1e-10, 1e-15 | T/20 | 8.0931 | 8.4904 | 336014 / 0 | 0.6 min |
-| tenth | 1e-6, 1e-11, 1e-16 | T/20 | 8.0884 (-0.06%) | 8.4904 (0.00%) | 340329 / 0 | 0.6 min |
-| half step | 1e-5, 1e-10, 1e-15 | T/40 | 8.0926 (-0.01%) | 8.4889 (-0.02%) | 672012 / 0 | 1.2 min |
-| step T/10 | 1e-5, 1e-10, 1e-15 | T/10 | 8.0949 | 8.4924 | 168014 / 0 | 0.3 min |
-| step T/10, tenth | 1e-6, 1e-11, 1e-16 | T/10 | 8.0539 (-0.5%) | 8.4924 | 319245 / 67216 | 0.6 min |
-| step T/10, tenth, trtol 70 | 1e-6, 1e-11, 1e-16 | T/10 | 8.0949 | | 168014 / 0 | 0.3 min |
-
-The core bench takes 1/20 of the period, where its literal tenth-tolerance run keeps the fixed step, because
-the bench is short.
-
-Chain, tt, PHASE = 160 cycles. The chosen settings were compared on the first cut with the drawn core
-extracted; the first cut (schematic) runs show the error control at 1e-5.
-
-| netlist | tolerances | step | gain_v2 | phase_drift_pct | points | CPU |
-|---|---|---|---|---|---|---|
-| first cut, drawn core (chosen) | 1e-4, 1e-9, 1e-14 | T/10 | 7.6787 | 0.658 | 638411 / 111 | 6.8 min |
-| first cut, drawn core | 1e-4, 1e-9, 1e-14 | T/20 | 7.6759 (-0.04%) | 0.658 | 1263458 / 72 | 11.4 min |
-| first cut, drawn core | 1e-6, 1e-11, 1e-16 | T/20 | 7.6565 (-0.29%) | 0.658 | 2562539 / 427986 | 22.5 min |
-| first cut | 1e-5, 1e-10, 1e-15 | T/10 | 8.0143 | 0.529 | 1362105 / 359145 | 14.1 min |
-| first cut | 1e-5, 1e-10, 1e-15 | T/20 | 8.0682 | 0.529 | 1263965 / 260 | 13.0 min |
-
-A hundredth of the tolerances with half the step moves the gain by 0.29%, and that run is itself under the
-error control, which reads low. The literal tenth-tolerance run at the chosen step (1e-5 at T/10) was made
-on the first cut only, where it falls under the error control and reads 0.67% under the same tolerances at
-T/20; it was not repeated with trtol 70.
-
-Flatness bench, current macro (drawn core extracted), tt, 2 us phases; gains in V^-1.
-
-| run | tolerances | step | 1.5 GHz | 2.0 GHz | 2.4 GHz | 3.0 GHz | flat_dev_pct | points | CPU |
-|---|---|---|---|---|---|---|---|---|---|
-| chosen | 1e-5, 1e-10, 1e-15 | T/10 at 3.0 GHz | 7.5883 | 7.6764 | 7.6963 | 7.7321 | 1.108 | 724962 / 307 | 5.8 min |
-| half step | 1e-5, 1e-10, 1e-15 | T/20 | 7.5873 (-0.01%) | 7.6751 (-0.02%) | 7.6948 (-0.02%) | 7.7136 (-0.24%) | 1.049 | 1440554 / 172 | 11.0 min |
-| tenth, trtol 70 | 1e-6, 1e-11, 1e-16 | T/10 | 7.5883 (0.00%) | 7.6764 (0.00%) | 7.6963 (0.00%) | 7.7321 (0.00%) | 1.108 | 724962 / 307 | 5.8 min |
-| tenth | 1e-6, 1e-11, 1e-16 | T/10 | 7.5783 (-0.13%) | 7.6378 (-0.50%) | 7.6481 (-0.63%) | 7.6694 (-0.81%) | 0.722 | 1228540 / 237795 | 9.8 min |
-
-As in the square-law bench, the literal tenth-tolerance run falls under the error control and reads up to
-0.81% low at 3.0 GHz, while the same tolerances with the base run's step control (trtol 70) move nothing.
-The half step moves the 3.0 GHz gain by 0.24%, the most of any gain, because that carrier has ten points a
-period.
-
-### Phase count
-
-phase_settled compares OUT over the last half of the reading window with OUT over the half-microsecond
-before the window, in % of the RF's change. The worst phase is the one after the RF steps off, where the
-filters decay with about 0.44 us at ss_cold. The margin asked of PHASE is half the limit (1%) at every
-corner, in steps of 10 cycles. Chain at the chosen settings, current macro (drawn core extracted), 50 MHz
-clock. The figures at 160 and 170 cycles come from the 180-cycle runs, with the windows moved to end 160 or
-170 cycles after each edge (an estimate, a little low, because each phase then starts better settled); the
-first cut with the drawn core gave 0.66%, 1.70% and 0.13% at tt, ss_cold and ff_hot in real 160-cycle runs.
-
-| corner | phase_drift_pct, 180 cycles | 170 cycles (estimate) | 160 cycles (estimate) | gain_v2 | t_wake_us | CPU |
-|---|---|---|---|---|---|---|
-| tt | 0.146 | 0.32 | 0.65 | 7.679 | 2.68 | 6.2 min |
-| ss_cold | 0.596 | 1.00 | 1.63 | 8.343 | 3.36 | 6.1 min |
-| ff_hot | 0.021 | 0.02 | 0.14 | 6.494 | 2.12 | 6.1 min |
-
-PHASE = 180 cycles (3.6 us at 50 MHz) is the least such count: 170 cycles reaches 1.00% at ss_cold. The
-reading window stays 1 us.
-
-### Bench phases
-
-The flatness and square-law benches drive CHOP themselves. Their phases went from 2.5 us to 2 us with the
-same 0.5 us reading window and the same first pair at 4 us, which shortens squarelaw from 34 to 28 us and
-flatness from 29 to 24 us. Runs with the phases doubled to 4 us (current macro, tt, chosen settings) move no
-gain or reading by 0.5% and no square-law error by 0.05 dB.
-
-| bench | figure | 2 us phases | 4 us phases | moved |
-|---|---|---|---|---|
-| squarelaw | fit_gain_v2 | 7.8842 | 7.8987 | +0.18% |
-| squarelaw | reading_3mv | 0.72037 mV | 0.72344 mV | +0.43% |
-| squarelaw | sq_err_db | 0.1096 | 0.1132 | +0.004 dB |
-| squarelaw | sq_err_3mv_db | 0.1227 | 0.1285 | +0.006 dB |
-| flatness | gain at 1.5 GHz | 7.5883 | 7.6178 | +0.39% |
-| flatness | gain at 2.0, 2.4, 3.0 GHz | 7.6764, 7.6963, 7.7321 | 7.6574, 7.6771, 7.7129 | -0.25% each |
-| flatness | flat_dev_pct | 1.108 | 0.633 | -0.47 points |
-
-The doubled runs took 9.8 and 10.2 minutes. The largest moves have little to spare. The 3 mVrms reading and
-the 1.5 GHz gain each follow a step of the RF from zero at the start of their pair, and the filter has not
-quite settled 1.5 us later. The flatness figure moves by 0.47 points because the 1.5 GHz gain and the others
-move in opposite directions; it stays far inside its 15% limit.
+PHASE = 180 cycles is the least count, in steps of 10 cycles, at which phase_drift_pct keeps half its
+limit (1%) at every corner. phase_settled compares OUT over the last half of the reading window with OUT
+over the half-microsecond before the window, in % of the RF's change, and the worst phase is the one after
+the RF steps off, where the filters decay with about 0.44 us at ss_cold. 170 cycles reached 1.00% at
+ss_cold.
 
 ### Run time
 
-CPU time of one `signoff sim` at tt on one core. Before: the first cut's decks and settings (first cut,
-schematic). After: the chosen settings and phases on the current macro (drawn core extracted, which adds the
-extraction to the core bench).
+CPU of one run at tt on one core, user and system time of `signoff sim` (AMD EPYC, 8 cores, commit
+34b5128, 2026-12-24), and the runs that CI makes of each:
 
-| bench | before | CPU before | after | CPU after |
-|---|---|---|---|---|
-| chain | 1e-3, 1e-6, 1e-12, T/25, PHASE 320, 38.7 us | 15.9 min | 1e-4, 1e-9, 1e-14, T/10, PHASE 180, 27.5 us | 6.2 min |
-| flatness | 1e-3, 1e-6, 1e-12, T/25 at 3.0 GHz, 29 us | 13.7 min | 1e-5, 1e-10, 1e-15, T/10 at 3.0 GHz, 24 us | 5.8 min |
-| squarelaw | 1e-3, 1e-6, 1e-12, T/25, 34 us | 10.7 min | 1e-5, 1e-10, 1e-15, T/10, 28 us | 5.2 min |
-| core | 1e-4, 1e-9, 1e-14, T/10 | | 1e-5, 1e-10, 1e-15, T/20 | 0.8 min |
-| current | unchanged | | Gear, 10 ns | 0.05 min |
+| bench | CPU a run at tt | runs in CI |
+|---|---|---|
+| chain | 2.5 min | 3 corners |
+| squarelaw | 1.9 min | 3 corners and 8 mismatch samples at tt |
+| flatness | 1.9 min | 3 corners |
+| model | 1.2 min | 3 corners, and 3 more for the chopper fault |
+| flow | 1.0 min | 1 |
+| core (signoff/acardet_core.toml) | 0.2 min | 3 corners |
+| headroom | 0.6 s a sample | 30 samples at 3 corners |
+| current, insertion, stability, noise | 1.4 to 3.3 s | 3 corners each, current 3 more for the op-amp fault |
+| rtl | 5 s | 1, and 1 more for the sequencer fault |
 
-The whole CI's RF benches after the change, from these figures: chain at 3 corners (6.1 to 6.2 minutes each,
-18.4 core-minutes), flatness at 3 (17.3), squarelaw at 3 corners and 8 mismatch samples at tt (11 runs,
-57.2), core at 3 (2.5, with the extraction), current at 3 corners and again at 3 for the planted fault
-(0.3). That is about 96 core-minutes, against 207 core-minutes for the same runs before (from the CPU
-before, the core bench not counted; the clean-clone CI of 2026-12-23 took 227 in all). Stability, insertion
-and noise took 3 s together at tt, and headroom about 2 s a sample (its 90 runs about 3 core-minutes). The
-estimate leaves out DRC, LVS and extraction of the drawn core, the planted layout fault's rebuild, the unit
-tests and the Icarus bench, which were not timed here. With the longest run at 6.2 minutes, the benches need
-about 12 minutes of 8 cores when packed well, and the target of 150 core-minutes and 30 minutes on 8 cores
-holds by estimate. CI prints its CPU total at the end of each run. The clean-clone run of 2026-12-24 (.ci/run, 8 cores,
-empty HOME) took 102.8 core-minutes and 17.8 minutes in all, including the unit tests, the Icarus bench,
-the drawn core's build, DRC, LVS and extraction, both configurations and both planted faults. Its longest
-stretch was the squarelaw bench's eighth mismatch sample running alone at the end.
+With the runs that CI makes, the table adds up to about 45 core-minutes, of which squarelaw takes 21,
+chain 7.6 and model 7.3.
 
-With the model, rtl and flow benches and the two faults that come with them, the clean-clone CI of
-2026-12-24 at commit 768b599 took 139.1 core-minutes and 27.6 minutes. Its spec stage took 18.8 minutes,
-three waves of the 6.3-minute RF runs on 8 cores (17 of them, the squarelaw bench's eighth mismatch sample
-alone in the last), and the faults 7.7 minutes, of which the chopper fault's three model runs took all
-but seconds: signoff gave that fault two job slots, so its corners ran in two waves of 3.8 minutes. The
-model bench now runs its transistor reference beside the block simulations (3.8 to 3.0 minutes of wall
-time a corner, the same CPU), and make signoff runs the two configurations side by side. The clean-clone
-CI at commit 1152293 then took 139.2 core-minutes and 24.6 minutes (spec 19.2 minutes, faults 5.3),
-with the same figures to the last digit. The model bench costs about 3.8 core-minutes a corner, the flow
-1.6 and the rtl bench 0.1. On a 2-core machine the benches alone need about 70 minutes.
+The clean-clone CI at commit 34b5128 (`.ci/run`, empty HOME, 8 cores, 2026-12-24) printed
+40.9 core-minutes and 6.9 minutes. Its spec stage of signoff/acardet.toml took 5.3 minutes and the planted
+faults 1.6. The settings and plans of commit 360e8a2 come to about 95 core-minutes on the same machine, by
+the CPU of each bench at tt (doc/verification.md). A 2-core machine 1.8 times slower needs about 40
+minutes for the same CPU.
 
 ## Op-amp (cells/opamp.spice) and difference amplifier (cells/amp.spice): R2, V1
 
@@ -511,8 +408,8 @@ capacitance 2.00, 2.23 and 1.78 fF/um^2, edge bias 0.15, 0.245 and 0.055 um):
 
 The factor applies to every extracted gain, the conversion gain of the chain and the drawn core's own
 gain alike, which therefore read 0.6 to 1.0% high. For example, the conversion gain at ff_hot in the
-datasheet, 6.49 V^-1 from the clean-clone CI run of 2026-12-24 at commit 1152293, is
-6.49 x 0.990 = 6.42 V^-1 on silicon by hand, still 28% over the limit of 5 V^-1. alpha_x was measured on
+datasheet, 6.48 V^-1 from the clean-clone CI run of 2026-12-24 at commit 34b5128, is
+6.48 x 0.990 = 6.42 V^-1 on silicon by hand, still 28% over the limit of 5 V^-1. alpha_x was measured on
 the layout before the repairs, which moved the extracted gain by 0.3 to 0.4%. Even if all of that were a
 change of Cd (about 2%), the factors would move by less than 0.0002. The model takes ALPHA from the same
 extraction, so the row model compares like with like, while the model's absolute gain carries the same
@@ -546,7 +443,7 @@ with the corner's netlists (the core extracted, the amplifier as a schematic):
 |---|---|---|
 | N_SLOPE | n, from n Vt = d V(filter) / d ln IB | core, DC sweep of the bench's bias from 0.9 to 1.1 uA (benches/model_core.sp) |
 | ALPHA | the tap divider at 2.4 GHz | core, AC: V(DET) / V(RF) |
-| LOADING | L, the loaded shift over n Vt ln I0(...) | core, transient at 30 mVrms against zero amplitude with the same step, the filters loaded by the chopper cell held in phase 0 and by R1, as in the macro |
+| LOADING | L, the loaded shift over n Vt ln I0(...) | core, transient at 30 mVrms against the operating point at zero RF, the filters loaded by the chopper cell held in phase 0 and by R1, as in the macro |
 | V_FILTER, V_OFF | the filters' level, active and in power-down | core, operating point and the start of the wake-up transient |
 | T_BIAS, SLEW_FILTER, TAU_FILTER | the recharge after PD_N rises: delay, slope from 20% to 60% of the swing, and the tail from 10 mV to 1 mV | core, wake-up transient with no RF |
 | GAIN, OFFSET | closed-loop gain from ideal sources at the filters' level (half the difference of the two inputs' gains), and OUT - VREF with equal inputs | amplifier biased by the core, DC (benches/model_amp.sp) |
@@ -560,20 +457,20 @@ L, because the core's deck loads each filter through the switch.
 
 The model bench then compiles benches/model_tester.sv, which runs the sequencer (50 MHz, the default
 counts) and the model through the tester's procedure at 30 mVrms, and runs benches/model_ref.sp, the
-macro on transistors with CHOP from the bench in 2 us phases: one wake-up, a zero pair, a phase for the
-filters to settle after the RF step, and a 30 mVrms pair (14 us). Both readings are the half-difference
-with the zero subtracted, and model_err_pct is their distance in % of the transistors'. The bench takes
-about 4 core-minutes a corner, most of it the reference.
+macro on transistors with CHOP from the bench in 2 us phases, awake from its operating point: a zero
+pair, a phase for the filters to settle after the RF step, and a 30 mVrms pair (10 us). Both readings
+are the half-difference with the zero subtracted, and model_err_pct is their distance in % of the
+transistors'. The bench takes about 1.2 core-minutes a corner, most of it the reference.
 
-The parameters that `signoff sim signoff/acardet.toml model` took at each corner (core extracted, on the
-layout before the repairs of commit 202a3ee, 2026-12-24):
+The parameters that the model bench took at each corner in the CI run at commit 34b5128 (core extracted,
+2026-12-24):
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
 | n | 1.531 | 1.564 | 1.529 |
-| alpha | 0.915 | 0.923 | 0.906 |
-| L | 0.770 | 0.775 | 0.779 |
-| G | 9.997 | 9.998 | 9.996 |
+| alpha | 0.913 | 0.921 | 0.904 |
+| L | 0.772 | 0.777 | 0.781 |
+| G | 9.997 | 9.997 | 9.996 |
 | OUT_MIN, OUT_MAX | 0.014, 0.721 V | 0.015, 0.701 V | 0.016, 0.711 V |
 | V_FILTER, V_OFF | 0.484, 0.113 V | 0.535, 0.094 V | 0.407, 0.191 V |
 | TAU_FILTER, TAU_AMP | 0.34, 0.26 us | 0.39, 0.34 us | 0.31, 0.21 us |

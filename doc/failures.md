@@ -49,9 +49,8 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Failed: the chain bench took 17.5 minutes at tt on one core (plan: 5 minutes a bench).
 - Cause: about 0.4 ms a time step for the whole macro (ngspice's accounting: two thirds of it in device
   loading), and 2.3 M steps of 1/25 of the RF period over the 38.7 us that the 50 MHz sequencer needs.
-- Fix: converged tolerances with a step of 1/10 of the RF period (1/20 in the core bench), PHASE
-  180 cycles and 2 us phases in the flatness and square-law benches: the chain takes about 6 minutes a
-  corner (doc/design.md, Solver settings and run time).
+- Fix: converged tolerances with a fixed largest step, PHASE 180 cycles, 2 us phases in the flatness and
+  square-law benches and bench plans that start awake (doc/design.md, Solver settings and run time).
 
 ## Op-amp and difference amplifier
 - Second-stage current source sized by width alone (2 um against 144 um): the two widths fall in different
@@ -130,6 +129,15 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Fix: each bench's tolerances and largest step are chosen together so that the step stays at its largest
   (rejected points under 0.1%).
 
+## Chain: step cut beside the sequencer's XSPICE devices
+- Failed: with reltol 1e-4 and a largest step of 1/5 of the RF period the chain read 7.6000 V^-1 at tt,
+  0.70% under the 7.6534 of the same tolerances at 1/10, and ran no faster (360e8a2, drawn core
+  extracted, 2026-12-24). The square-law and flatness benches held at 1/5.
+- Cause: ngspice lowers trtol to 1 in a circuit with XSPICE devices, and the chain's sequencer runs as
+  d_cosim with its bridges. The truncation-error control then cut the step, which reads low.
+- Fix: `set xtrtol=7` in the chain's control block, the trtol of the other benches. The chain reads
+  7.6643 at 1/5, 0.14% over the run at 1/10, in 2.5 core-minutes at tt.
+
 ## Flatness bench: timestep too small at the 3.0 GHz step
 - Failed: with its state times computed from parameters (first pair plus a multiple of the phase plus
   2 ns), the flatness bench stopped at 20.002 us, where the carrier steps from 2.4 to 3.0 GHz ("Timestep
@@ -177,5 +185,5 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   while the chain read 75.09 mV (`signoff sim` of the model bench at ss_cold, 2026-12-24).
 - Cause: the RF came on at the edge of the phase that was read. With the filters' 0.39 us time constant
   at ss_cold, 1.5 us after the edge leaves about 2% of the shift still to come.
-- Fix: one 2 us phase after the RF step is not read, so the run is 14 us. The model's error at ss_cold
+- Fix: one 2 us phase after the RF step is not read. The model's error at ss_cold
   then fell from 2.5% to the figure of the row model (datasheet, readings in doc/verification.md).

@@ -1,22 +1,123 @@
 # ACARDET verification record
 
 The figures of doc/datasheet.md come from `.ci/run` in a clean clone with an empty HOME at commit
-1152293, 2026-12-24. It ran `signoff run` whole on signoff/acardet.toml (kind models) and
+34b5128, 2026-12-24. It ran `signoff run` whole on signoff/acardet.toml (kind models) and
 signoff/acardet_core.toml (kind analog) at tt, ss_cold and ff_hot, with squarelaw also over 8 fixed-seed
 mismatch samples at tt and headroom over 30 samples at each corner. Both configurations gave SIGNOFF
 PASS. Every row of the specification was measured and met, and the stretch row noise was printed as
-missed. The drawn core had no DRC error in the kit's KLayout deck nor in Magic's full rules, its LVS
-matched, and core_gain held at every corner. All four planted faults were caught. The run took 24.6
-minutes on 8 cores and 139.2 core-minutes.
+missed. The drawn core, with the repairs of commit 202a3ee, passed signoff's DRC and LVS, and core_gain
+held at every corner. All four planted faults were caught. The run took 6.9 minutes on 8 cores and
+40.9 core-minutes (AMD EPYC). The clip levels come from `make clip` at the same commit and date.
 
-The clean-clone CI run with the layout repairs of commit 202a3ee (2026-12-24) also gave SIGNOFF PASS for
-both configurations, in 25.9 minutes on 8 cores and 146.7 core-minutes. Its extracted gains lie 0.3 to
-0.4% under the datasheet's (design review M1). In the review of the repaired core the kit's KLayout deck
-(front end, back end and off-grid rules, one thread) found no violation over 236 rules on the repaired
-GDS.
+Earlier clean-clone runs on other machines of the same kind took 139.2 core-minutes and 24.6 minutes
+(commit 1152293) and 146.7 core-minutes and 25.9 minutes with the layout repairs (commit 202a3ee), both
+SIGNOFF PASS. In the review of the repaired core the kit's KLayout deck (front end, back end and off-grid
+rules, one thread) found no violation over 236 rules on the repaired GDS.
 
-The convergence runs that chose each RF bench's tolerances and step, the runs that set PHASE and the
-cost of CI are recorded in doc/design.md, "Solver settings and run time".
+## Solver settings
+
+Convergence runs of the settings in doc/design.md (Solver settings and run time), `signoff sim` at tt
+of a copy of signoff/acardet.toml or signoff/acardet_core.toml whose bench deck is the variant, drawn core
+extracted with the repairs of commit 202a3ee, 2026-12-24. The bound is 0.5% on a gain or reading and
+0.05 dB on a square-law error. "Tenth, trtol 70" is a tenth of each tolerance with trtol (xtrtol in the
+chain) at 70, which keeps the base run's step. The literal tenth-tolerance runs fall under the step
+control, as described in doc/failures.md, and are given for the record. The square-law and flatness runs
+used the plans of commit 360e8a2 (28 and 24 us, waking at 0.5 us), the others the present plans.
+
+| bench | run | figures | moved |
+|---|---|---|---|
+| chain | chosen: 1e-4, 1e-9, 1e-14, 1/5 of the period, xtrtol 7 | gain_v2 7.6643, phase_drift_pct 0.1460, t_wake_us 2.675 | |
+| chain | half step | 7.6534, 0.1460 | -0.14% |
+| chain | tenth, trtol 70 | 7.6643 | 0.00% |
+| chain | tenth | 7.6167 | -0.62% |
+| chain | chosen without xtrtol | 7.6000 | -0.70% against the half step |
+| squarelaw | chosen: 1e-4, 1e-9, 1e-14, 1/5 of the period | fit_gain_v2 7.8629, reading_3mv 0.71856 mV, sq_err_db 0.1166, sq_err_3mv_db 0.1298 | |
+| squarelaw | half step | 7.8504, 0.71520 mV, 0.1150, 0.1256 | -0.16%, -0.47%, -0.002 dB, -0.004 dB |
+| squarelaw | tenth, trtol 70 | 7.8630, 0.71881 mV, 0.1166, 0.1302 | 0.00%, +0.03%, 0.0000 dB, +0.0004 dB |
+| squarelaw | tenth | 7.9105, sq_err_db 0.1492 | +0.61%, +0.033 dB |
+| squarelaw | 1/4 of the period, awake plan | 7.9115, reading_30mv 70.539 mV against 68.893 at 1/5 | +0.62%, +2.4% |
+| flatness | chosen: 1e-4, 1e-9, 1e-14, 1/5 of the period at 3.0 GHz | gains 7.5671, 7.6562, 7.6769, 7.6969 V^-1, flat_dev_pct 1.074 | |
+| flatness | half step | 7.5633, 7.6510, 7.6708, 7.6898, 1.053 | -0.05 to -0.09% |
+| flatness | tenth, trtol 70 | the chosen run's figures to five digits | 0.00% |
+| model (reference) | chosen: 1e-4, 1e-9, 1e-14, 1/5 of the period | reading_transistors_mv 69.135 | |
+| model (reference) | half step | 69.049 | -0.12% |
+| model (reference) | tenth, trtol 70 | 69.135 | 0.00% |
+| core | chosen: 1e-5, 1e-10, 1e-15, 1/10 of the period | gain_v2 7.6941 | |
+| core | half step | 7.6744 | -0.26% |
+| core | tenth, trtol 70 | 7.6941 | 0.00% |
+| core | tenth | 7.6308 | -0.82% |
+
+The bench plans that start awake were compared with the plans of commit 360e8a2 at the chosen settings
+(same day, same netlists):
+
+| bench | corner | plan of 360e8a2 | awake plan | moved |
+|---|---|---|---|---|
+| squarelaw | tt | 7.8629, 0.71856 mV, 0.1166, 0.1298 | 7.8631, 0.71834 mV, 0.1166, 0.1296 | under 0.03%, under 0.0003 dB |
+| squarelaw | ss_cold | 8.4568, 0.77226 mV, 0.1292 | 8.4577, 0.77302 mV, 0.1296 | +0.01%, +0.10%, +0.0004 dB |
+| flatness | tt | 7.5671, 7.6562, 7.6769, 7.6969, 1.074 | 7.5672, 7.6562, 7.6769, 7.6970, 1.074 | under 0.01% |
+| flatness | ss_cold | 8.1001, 8.2492, 8.2674, 8.2844, 1.522 | 8.1001, 8.2493, 8.2675, 8.2845, 1.523 | under 0.01% |
+| headroom | tt, ss_cold, ff_hot, and 6 samples at ss_cold | gap_mv 345.53, 341.10, 344.49; 241.08 (mean - 3 sigma) | the same to five digits | 0 |
+
+The former core plan (1/20 of the period, the RF on for 3.5 us and off for 3.5 us, the shift taken
+against the RF-off tail) read 7.6741, 8.3664 and 6.4858 V^-1 at tt, ss_cold and ff_hot on the same
+netlists, where the chosen plan reads 7.6941, 8.3908 and 6.5051 (+0.26 to +0.30%). That is the half-step
+move, since the tail had come within 0.25 uV of the 6.9 mV shift at tt. The model's core run took the
+same change.
+
+Device bypass (`.options bypass=1`) at the chosen settings moved the square-law bench's 3 mVrms reading by
++2.5% (0.73635 against 0.71856 mV) and made the chain, flatness and square-law runs 8 to 14% slower, so it
+was not adopted (plans of commit 360e8a2, 2026-12-24).
+
+### Phase count
+
+Chain at the settings of commit 4620d4c (1e-4, 1e-9, 1e-14 at 1/10 of the period), drawn core
+extracted before the repairs, 50 MHz clock, 2026-12-24. The figures at 160 and 170 cycles come from the
+180-cycle runs, with the windows moved to end 160 or 170 cycles after each edge. They are an estimate, a
+little low, because each phase then starts better settled. The first cut with the drawn core gave 0.66%,
+1.70% and 0.13% at tt, ss_cold and ff_hot in real 160-cycle runs.
+
+| corner | phase_drift_pct, 180 cycles | 170 cycles (estimate) | 160 cycles (estimate) | gain_v2 | t_wake_us |
+|---|---|---|---|---|---|
+| tt | 0.146 | 0.32 | 0.65 | 7.679 | 2.68 |
+| ss_cold | 0.596 | 1.00 | 1.63 | 8.343 | 3.36 |
+| ff_hot | 0.021 | 0.02 | 0.14 | 6.494 | 2.12 |
+
+### Phase length
+
+The flatness and square-law benches went from 2.5 us to 2 us phases with the same 0.5 us reading window
+(squarelaw from 34 to 28 us and flatness from 29 to 24 us, then waking at 0.5 us). Runs with the phases
+doubled to 4 us (drawn core extracted before the repairs, tt, reltol 1e-5 at 1/10 of the period,
+2026-12-24) moved no gain or reading by 0.5% and no square-law error by 0.05 dB.
+
+| bench | figure | 2 us phases | 4 us phases | moved |
+|---|---|---|---|---|
+| squarelaw | fit_gain_v2 | 7.8842 | 7.8987 | +0.18% |
+| squarelaw | reading_3mv | 0.72037 mV | 0.72344 mV | +0.43% |
+| squarelaw | sq_err_db | 0.1096 | 0.1132 | +0.004 dB |
+| squarelaw | sq_err_3mv_db | 0.1227 | 0.1285 | +0.006 dB |
+| flatness | gain at 1.5 GHz | 7.5883 | 7.6178 | +0.39% |
+| flatness | gain at 2.0, 2.4, 3.0 GHz | 7.6764, 7.6963, 7.7321 | 7.6574, 7.6771, 7.7129 | -0.25% each |
+| flatness | flat_dev_pct | 1.108 | 0.633 | -0.47 points |
+
+The largest moves have little to spare. The 3 mVrms reading and the 1.5 GHz gain each follow a step of
+the RF from zero at the start of their pair, and the filter has not quite settled 1.5 us later. The
+flatness figure moves by 0.47 points because the 1.5 GHz gain and the others move in opposite directions.
+
+### Cost of the benches
+
+CPU of one `signoff sim` at tt on one core, user and system time, on the machine of the CI run above,
+2026-12-24. The former plans are those of commit 360e8a2, run in a work tree of that commit.
+
+| bench | commit 360e8a2 | commit 34b5128 |
+|---|---|---|
+| chain | 4.9 min | 2.5 min |
+| squarelaw | 4.0 min | 1.9 min |
+| flatness | 4.2 min | 1.9 min |
+| model | 3.0 min | 1.2 min |
+| core | 0.6 min | 0.2 min |
+
+With the runs that CI makes of each (doc/design.md, Run time), the former plans come to about 95
+core-minutes on this machine, against the 40.9 that CI printed at commit 34b5128.
 
 ## Drawn core against its schematic
 
@@ -97,21 +198,21 @@ and a phase drift of 0.0001%. The other corners and the RF benches were not run 
 
 ## Real-number model against the transistors
 
-`signoff sim signoff/acardet.toml model` at each corner (core extracted, on the layout before the repairs
-of commit 202a3ee, 2026-12-24), whose parameters are in doc/design.md:
+Bench model of the CI run at commit 34b5128 (core extracted, 2026-12-24), whose parameters are in
+doc/design.md:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| reading at 30 mVrms, model | 69.26 mV | 75.41 mV | 58.57 mV |
-| reading at 30 mVrms, transistors (benches/model_ref.sp) | 69.28 mV | 74.59 mV | 58.62 mV |
-| model's own gain_v2 | 7.70 V^-1 | 8.38 V^-1 | 6.51 V^-1 |
-| model's own t_wake_us | 2.72 us | 3.48 us | 1.99 us |
+| reading at 30 mVrms, model | 69.21 mV | 75.40 mV | 58.52 mV |
+| reading at 30 mVrms, transistors (benches/model_ref.sp) | 69.13 mV | 74.45 mV | 58.50 mV |
+| model's own gain_v2 | 7.69 V^-1 | 8.38 V^-1 | 6.50 V^-1 |
+| model's own t_wake_us | 2.72 us | 3.48 us | 2.00 us |
 
 The distance between the two readings, in % of the transistors', is the row model in the datasheet.
 The model's wake-up is its own figure and is compared with nothing.
 
-`make clip` at 100 mVrms (signoff/clip/acardet_clip.toml, core extracted, 2026-12-24), against the
-transistors' readings in the datasheet:
+`make clip` at 100 mVrms (signoff/clip/acardet_clip.toml, core extracted, commit 34b5128, 2026-12-24),
+against the transistors' readings in the datasheet:
 
 | | tt | ss_cold | ff_hot |
 |---|---|---|---|
@@ -125,18 +226,18 @@ transistors'.
 
 Each block's shortest bench ran once at the crossings that the ranges allow, beside the three corners of
 CI (`make crossings`, configurations signoff/crossings/, corners in signoff/crossings/corners.toml,
-2026-12-24, drawn core extracted, chopper and amplifier schematic). The chopper and the sequencer have no
-bench shorter than the chain, so the chain runs there too. Every row held at every crossing, so no block
+commit 34b5128, 2026-12-24, drawn core extracted, chopper and amplifier schematic). The chopper and the
+sequencer have no bench shorter than the chain, so the chain runs there too. Every row held at every crossing, so no block
 needed mending and no new row was added.
 
 | corner | process, VDD, T, passives | core_gain | gain (chain) | wake-up | phase drift | headroom, mean - 3 sigma (30 samples) | phase margin | IL active, powered down | idd active, powered down |
 |---|---|---|---|---|---|---|---|---|---|
-| ss_cold_hv | ss, 1.98 V, 0 C, high | 8.39 V^-1 | 8.37 V^-1 | 3.36 us | 0.57% | 211 mV | 72.3 deg | 0.015, 0.010 dB | 86.7 uA, 0.3 nA |
-| ff_hot_lv | ff, 1.62 V, 85 C, low | 6.51 V^-1 | 6.48 V^-1 | 2.23 us | 0.02% | 180 mV | 69.1 deg | 0.014, 0.010 dB | 83.0 uA, 22 nA |
-| ss_cold_low_rc | ss, 1.62 V, 0 C, low | 7.90 V^-1 | 7.83 V^-1 | 2.18 us | 0.01% | 193 mV | 69.5 deg | 0.016, 0.011 dB | 84.2 uA, 0.2 nA |
-| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 6.92 V^-1 | 6.91 V^-1 | 2.96 us | 1.23% | 195 mV | 73.1 deg | 0.013, 0.009 dB | 84.9 uA, 24 nA |
-| tt_low_rc | tt, 1.8 V, 27 C, low | 7.44 V^-1 | 7.42 V^-1 | 2.06 us | 0.01% | 213 mV | 69.3 deg | 0.015, 0.011 dB | 86.4 uA, 0.3 nA |
-| tt_high_rc | tt, 1.8 V, 27 C, high | 7.91 V^-1 | 7.89 V^-1 | 3.27 us | 0.75% | 209 mV | 72.9 deg | 0.014, 0.009 dB | 86.2 uA, 0.3 nA |
+| ss_cold_hv | ss, 1.98 V, 0 C, high | 8.38 V^-1 | 8.35 V^-1 | 3.36 us | 0.57% | 211 mV | 72.3 deg | 0.015, 0.010 dB | 86.7 uA, 0.3 nA |
+| ff_hot_lv | ff, 1.62 V, 85 C, low | 6.50 V^-1 | 6.47 V^-1 | 2.23 us | 0.02% | 180 mV | 69.1 deg | 0.014, 0.010 dB | 83.0 uA, 22 nA |
+| ss_cold_low_rc | ss, 1.62 V, 0 C, low | 7.89 V^-1 | 7.82 V^-1 | 2.17 us | 0.01% | 193 mV | 69.5 deg | 0.016, 0.011 dB | 84.2 uA, 0.2 nA |
+| ff_hot_high_rc | ff, 1.98 V, 85 C, high | 6.92 V^-1 | 6.90 V^-1 | 2.96 us | 1.23% | 195 mV | 73.1 deg | 0.013, 0.009 dB | 84.9 uA, 24 nA |
+| tt_low_rc | tt, 1.8 V, 27 C, low | 7.44 V^-1 | 7.40 V^-1 | 2.06 us | 0.01% | 213 mV | 69.3 deg | 0.015, 0.011 dB | 86.4 uA, 0.3 nA |
+| tt_high_rc | tt, 1.8 V, 27 C, high | 7.90 V^-1 | 7.87 V^-1 | 3.27 us | 0.75% | 209 mV | 72.9 deg | 0.014, 0.009 dB | 86.2 uA, 0.3 nA |
 
 The limits are those of the rows (doc/datasheet.md). The least gain is at fast and hot with low
 passives (1/(2 n Vt) at 85 C and the MIM at cap low), whatever the supply. The phase drift is largest
