@@ -87,9 +87,9 @@ module tb_acardet_seq;
         return {1'b1, ready_expected, chop_expected};
     endfunction
 
-    // every copy checked at each edge from the clear's release up to last_edge
-    task automatic run_check(input int last_edge, input string what);
-        for (int n = 1; n <= last_edge; n++) begin
+    // every copy checked at each edge from first_edge to last_edge after the clear's release
+    task automatic run_check(input int first_edge, input int last_edge, input string what);
+        for (int n = first_edge; n <= last_edge; n++) begin
             @(posedge clk);
             #1;
             sample_unknowns();
@@ -137,7 +137,7 @@ module tb_acardet_seq;
         #5 en = 1'b1;
         #1 for (int k = 0; k < COPIES; k++)
             expect_true(outputs[k] === 3'b100, $sformatf("pd_n not at once: copy %0d %b", k, outputs[k]));
-        run_check(CHOP_HIGH_EDGE, "count from en");
+        run_check(1, CHOP_HIGH_EDGE, "count from en");
         end_case();
 
         // en dropped while ready and chop are high, clock running
@@ -152,7 +152,7 @@ module tb_acardet_seq;
         begin_case("en dropped while ready: ready and chop clear at once (clock stopped)");
         @(posedge clk);
         #5 en = 1'b1;
-        run_check(CHOP_HIGH_EDGE, "count from en");
+        run_check(1, CHOP_HIGH_EDGE, "count from en");
         stop_clock();
         expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before the drop");
         #5 en = 1'b0;
@@ -170,7 +170,7 @@ module tb_acardet_seq;
         #1000 for (int k = 0; k < COPIES; k++)
             expect_true(outputs[k] === 3'b100, $sformatf("copy %0d %b after 1 us stopped", k, outputs[k]));
         start_clock();  // the first edge comes 10 ns later: edge 1 after the release
-        run_check(SETTLE_DEFAULT + 4, "count from the clock's restart");
+        run_check(1, SETTLE_DEFAULT + 4, "count from the clock's restart");
         end_case();
 
         // half-clock en low pulse while counting and while ready
@@ -183,16 +183,16 @@ module tb_acardet_seq;
         #5 en = 1'b0;  // low from 5 to 15 ns after the edge: no rising edge inside
         #1 expect_all_off("during the pulse");
         #9 en = 1'b1;
-        run_check(SETTLE_DEFAULT + 4, "count from the pulse's end");
+        run_check(1, SETTLE_DEFAULT + 4, "count from the pulse's end");
         end_case();
 
         begin_case("half-clock en low pulse while ready clears ready and chop and restarts");
-        run_check_tail();
+        run_check(SETTLE_DEFAULT + 5, CHOP_HIGH_EDGE, "count on to the default copy's chop = 1 phase");
         expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before the pulse");
         #4 en = 1'b0;
         #1 expect_all_off("during the pulse");
         #9 en = 1'b1;
-        run_check(SETTLE_DEFAULT + 4, "count from the pulse's end");
+        run_check(1, SETTLE_DEFAULT + 4, "count from the pulse's end");
         end_case();
 
         // half-clock en high pulse from power-down
@@ -215,7 +215,7 @@ module tb_acardet_seq;
         begin_case("reset clears every output with the clock running; count restarts");
         @(posedge clk);
         #5 en = 1'b1;
-        run_check(CHOP_HIGH_EDGE, "count from en");
+        run_check(1, CHOP_HIGH_EDGE, "count from en");
         #4 rst_n = 1'b0;
         #1 expect_all_off("1 ns after rst_n fell");
         for (int n = 0; n < 5; n++) begin
@@ -223,12 +223,12 @@ module tb_acardet_seq;
             #1 expect_all_off("rst_n low, clock running");
         end
         #4 rst_n = 1'b1;
-        run_check(SETTLE_DEFAULT + 4, "count from reset's release");
+        run_check(1, SETTLE_DEFAULT + 4, "count from reset's release");
         end_case();
 
         // reset with the clock stopped
         begin_case("reset clears every output with the clock stopped");
-        run_check_tail();
+        run_check(SETTLE_DEFAULT + 5, CHOP_HIGH_EDGE, "count on to the default copy's chop = 1 phase");
         stop_clock();
         expect_true(outputs[0] === 3'b111 && outputs[2] === 3'b111, "chop not high before reset");
         #5 rst_n = 1'b0;
@@ -240,24 +240,12 @@ module tb_acardet_seq;
         #1 for (int k = 0; k < COPIES; k++)
             expect_true(outputs[k] === 3'b100, $sformatf("copy %0d %b after release, expected 100", k, outputs[k]));
         start_clock();
-        run_check(SETTLE_DEFAULT + 4, "count from the clock's restart");
+        run_check(1, SETTLE_DEFAULT + 4, "count from the clock's restart");
         end_case();
 
         if (failed > 0) $fatal(1, "sequencer bench failed");
         $finish(0);
     end
-
-    // on from edge SETTLE_DEFAULT + 4, every copy ready, to the default copy's chop = 1 phase
-    task automatic run_check_tail();
-        for (int n = SETTLE_DEFAULT + 5; n <= CHOP_HIGH_EDGE; n++) begin
-            @(posedge clk);
-            #1;
-            sample_unknowns();
-            for (int k = 0; k < COPIES; k++)
-                expect_true(outputs[k] === expected(k, n),
-                    $sformatf("copy %0d at edge %0d: %b, expected %b", k, n, outputs[k], expected(k, n)));
-        end
-    endtask
 
     final begin
         $display("failures = %0d", failed);
