@@ -33,7 +33,7 @@ Xdut vdd 0 rf ibias vref_pin pd_n chop out acardet
 * tolerances and largest step (1/5 of the RF period) from the convergence runs
 .options reltol=1e-4 vntol=1e-9 abstol=1e-14
 .control
-* ngspice drops trtol to 1 for XSPICE devices, which cuts this step and reads the shift 0.6% low
+* ngspice drops trtol to 1 for XSPICE devices, which cuts this step and reads the gain 0.7% low
 set xtrtol=7
 save out chop ready en pd_n lvl fghz vdd
 tran 2n $&t_stop 0 83.3p
