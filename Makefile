@@ -59,15 +59,17 @@ crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/acardet_crossings.toml chain stability headroom current insertion \
 		--corner $(CROSSINGS) --out $(BUILD)/crossings/macro
 
-# Magic writes every cell of the script into its working folder, which starts empty so that no old
-# cell is drawn over.
-layout: $(BUILD)/layout/acardet_core.gds
+# Each block is drawn in a working folder of its own, which starts empty so that no old cell is drawn
+# over and blocks can be drawn side by side.
+LAYOUTS := acardet_core acardet_opamp acardet_amp_net
 
-$(BUILD)/layout/acardet_core.gds: layout/acardet_core.tcl
-	rm -rf $(BUILD)/layout && mkdir -p $(BUILD)/layout
-	cd $(BUILD)/layout && $(MAGIC) -dnull -noconsole \
-		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/acardet_core.tcl > magic.log 2>&1
-	test -s $@
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+
+$(BUILD)/layout/%.gds: layout/%.tcl
+	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
+	cd $(BUILD)/layout/$* && $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1
+	mv $(BUILD)/layout/$*/$*.gds $@
 
 layout-png: $(BUILD)/layout/acardet_core.gds
 	$(PYTHON_EXE) layout/plot_core.py $< doc/acardet_core_layout.png

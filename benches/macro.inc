@@ -4,6 +4,7 @@
 
 * leaf cells and their parts, which sign-off replaces with its own netlists
 .include cells/opamp.spice
+.include cells/amp_net.spice
 .include cells/chopper.spice
 .include cells/core.spice
 .include cells/tap.spice

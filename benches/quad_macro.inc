@@ -4,6 +4,7 @@
 
 * leaf cells and their parts, which sign-off replaces with its own netlists
 .include cells/opamp.spice
+.include cells/amp_net.spice
 .include cells/selector.spice
 .include cells/quad_core.spice
 .include cells/quad_mirror.spice

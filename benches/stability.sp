@@ -1,6 +1,6 @@
 ACARDET stability: loop gain of the gain-of-10 difference amplifier in its own network
 .include cells/opamp.spice
-.include cells/amp.spice
+.include cells/amp_net.spice
 
 .param vac=1 iac=0
 
