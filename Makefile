@@ -61,11 +61,11 @@ crossings: rtl layout
 
 # Each block is drawn in a working folder of its own, which starts empty so that no old cell is drawn
 # over and blocks can be drawn side by side.
-LAYOUTS := acardet_core acardet_opamp acardet_amp_net
+LAYOUTS := acardet_core
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
-$(BUILD)/layout/%.gds: layout/%.tcl
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && $(MAGIC) -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1
