@@ -7,7 +7,7 @@ SIGNOFF  ?= signoff
 BUILD    := build
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all rtl demo test unit test-rtl rtl-bench signoff crossings layout layout-png flow clip clip-levels datasheet-plots clean
+.PHONY: all rtl demo test unit test-rtl rtl-bench signoff crossings layout layout-png flow linearity clip clip-levels datasheet-plots clean
 
 all: rtl
 
@@ -71,11 +71,17 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1
 	mv $(BUILD)/layout/$*/$*.gds $@
 
-layout-png: $(BUILD)/layout/acardet_core.gds
-	$(PYTHON_EXE) layout/plot_core.py $< doc/acardet_core_layout.png
+layout-png: $(LAYOUTS:%=doc/%_layout.png)
+
+doc/%_layout.png: $(BUILD)/layout/%.gds layout/plot.py
+	$(PYTHON_EXE) layout/plot.py $< $@
 
 flow:
 	bash flow/run.sh
+
+# the tap's harmonics and compression on the line, active and powered down
+linearity: layout
+	$(SIGNOFF) sim signoff/linearity/acardet_linearity.toml linearity --corner tt,ss_cold,ff_hot --out $(BUILD)/linearity
 
 clip: layout
 	$(SIGNOFF) sim signoff/clip/acardet_clip.toml clip --corner tt,ss_cold,ff_hot --out $(BUILD)/clip

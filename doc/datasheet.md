@@ -222,6 +222,27 @@ At 100 mVrms the transistors' states (phase 0, phase 1 with RF) are 0.800 and 0.
 follows the transistors' clipped reading within 0.06%. The real-number model's tester applies the
 same rule.
 
+## Linearity on the line
+
+The tap stays transparent to the line up to 0.5 Vrms at every corner, active and powered down: its
+harmonics on the line are at most -60 dBc and its compression at most 0.05 dB. At 1 Vrms the diodes'
+junctions clamp DET, which swings about +-1.3 V, and the tap puts a third harmonic of about -41 dBc and
+0.14 dB of compression on the line whether the macro is active or powered down. The tap must therefore
+be placed on nodes that stay at or below 0.5 Vrms (+7 dBm on 50 Ohm).
+
+| line level | H2 and H3, worst, active | H2 and H3, worst, powered down | compression, worst of both states |
+|---|---|---|---|
+| 0.1 Vrms | -72.6, -71.9, -74.4 dBc | -89.5, -84.8, -93.1 dBc | 0.001 dB |
+| 0.3 Vrms | -71.3, -71.0, -72.2 dBc | -81.3, -77.2, -81.8 dBc | 0.002 dB |
+| 0.5 Vrms | -69.3, -68.5, -66.8 dBc | -70.5, -68.8, -66.7 dBc | 0.005 dB |
+| 1 Vrms | -40.7, -40.6, -41.2 dBc | -40.7, -40.5, -41.2 dBc | 0.146 dB |
+
+Each entry lists tt, ss_cold and ff_hot. The figures come from `make linearity` (bench linearity of
+signoff/linearity/acardet_linearity.toml, 2026-12-25), a transient of the macro on the 50 Ohm line at
+2.4 GHz with the drawn core extracted, and the Fourier components of the line voltage over the last 20
+of 300 RF periods. Compression is the line's fundamental against that of a 10 mVrms run at the same
+corner and state. The bench is not part of CI.
+
 ## Four-tap mode (acardet_quad)
 
 acardet_quad reads any of four RF lines through one amplifier. Each line has its own tap and detector,
