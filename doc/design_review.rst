@@ -3,7 +3,7 @@ ACARDET design-review table
 
 The findings of six reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
 plan (S1 to S3), the review of the first cut (V1 to V3), the review of the signed-off design (readings
-on real parts, W1 to W5, and layout findings, L1 to L5), the review of the repaired core (M1 and M2) and
+on real parts, W1 to W5, and layout findings, L1 to L5), the review of the repaired core (M1 to M3) and
 the review of the four-tap plan (Q1 to Q7). Each row gives the failing case, its
 severity, the fix or the reason for none, and the bench, row, test or recorded run that covers it. Rows
 are named as in signoff/acardet.toml, signoff/acardet_core.toml and signoff/acardet_quad.toml, and figures as in doc/datasheet.md and
@@ -281,6 +281,15 @@ documents alone.
      - low
      - As L1, and rows L1 to L5 in this table, each with what covers it.
      - doc/design.md (Drawn core, Metal4 over the MIM plates) and this table.
+   * - M3
+     - The tap's linearity on the line was never stated. At 1 Vrms DET swings about +-1.3 V and the
+       diodes' junctions clamp it, which puts about -40 dBc of third harmonic and 0.14 dB of compression
+       on the line, active or powered down.
+     - medium
+     - The datasheet states the highest line level at which the tap stays transparent (harmonics at most
+       -60 dBc, compression at most 0.05 dB, active and powered down, every corner): 0.5 Vrms.
+     - `make linearity` (bench linearity of signoff/linearity/acardet_linearity.toml, 0.1, 0.3, 0.5 and
+       1 Vrms at tt, ss_cold and ff_hot, 2026-12-25) and doc/datasheet.md (Linearity on the line).
    * - Q1
      - No row checked which line codes 0, 1 and 3 select: a decoder that swaps taps 0 and 3, or closes
        two taps together, passed every planned row, since the function row tries sel = 2 alone and
