@@ -15,8 +15,6 @@ XR2N8 N7 N8 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2N9 N8 N9 OUT sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2N10 N9 OUT OUT sky130_fd_pr__res_high_po w=0.35 l=501.6
 XC2N INN OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3                ; 20 fF: R2 C2 = (R1 + Rs) C_N; bottom plate on OUT
-CDWN OUT VSS 0.6p                                              ; estimated n-well junction under the 7 units
-CWN INN VSS 5f                                                 ; estimated wiring on the op-amp input
 
 * non-inverting side, the same network to VREF
 XR1P INA INP VSS sky130_fd_pr__res_high_po w=0.35 l=501.6
@@ -31,7 +29,5 @@ XR2P8 P7 P8 VREF sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2P9 P8 P9 VREF sky130_fd_pr__res_high_po w=0.35 l=501.6
 XR2P10 P9 VREF VREF sky130_fd_pr__res_high_po w=0.35 l=501.6
 XC2P INP VREF sky130_fd_pr__cap_mim_m3_1 w=3 l=3
-CDWP VREF VSS 0.6p
-CWP INP VSS 5f
 
 .ends acardet_amp_net
