@@ -71,8 +71,9 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1
 	mv $(BUILD)/layout/$*/$*.gds $@
 
-layout-png: $(BUILD)/layout/acardet_core.gds
-	$(PYTHON_EXE) layout/plot_core.py $< doc/acardet_core_layout.png
+layout-png: $(BUILD)/layout/acardet_core.gds $(BUILD)/layout/acardet_amp_net.gds
+	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/layout/acardet_core.gds doc/acardet_core_layout.png
+	$(PYTHON_EXE) layout/plot_core.py $(BUILD)/layout/acardet_amp_net.gds doc/acardet_amp_net_layout.png
 
 flow:
 	bash flow/run.sh

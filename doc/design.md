@@ -12,7 +12,9 @@ kit models from `libs.tech/combined`, nominal passives unless named). Bench figu
 `signoff sim` or `signoff run` on signoff/acardet.toml (kind models) and signoff/acardet_core.toml (kind
 analog). From 2026-12-24 the macro's benches simulate the drawn core extracted (capacitance only), with
 the chopper and the amplifier as schematics with junction areas and estimated wire loads. Figures of that
-configuration are called extracted, and those made before the core was drawn are called schematic.
+configuration are called extracted, and those made before the core was drawn are called schematic. From
+2026-12-25 the amplifier's network is drawn and extracted as well (Drawn network), and its figures are
+named as such.
 
 ## Signal path
 
@@ -250,10 +252,11 @@ and run time of the four-tap benches); a 2-core machine 1.8 times slower needs a
   current to first order, and C2 = 20 fF across each R2 takes the rest (R2 C2 = (R1 + Rs) C_N, with C_N
   about 0.2 pF and R1 + 4 kOhm left of R1 + Rs near the crossover, where the filter capacitor shorts most
   of Rs). Seven of ten bootstrapped units gave the flattest feedback factor in simulation.
-- Estimated parasitics of the network, not designed parts: the n-well under each bootstrapped string
-  (7 units folded at about 1.7 um pitch, 6600 um^2 and 330 um of edge) is 0.6 pF at 0.45 V reverse bias
-  with the kit's n-well junction constants (0.09 fF/um^2, 0.58 fF/um), and each op-amp input carries
-  5 fF of wiring.
+- Estimated parasitics of the network, not designed parts, held in the schematic until the network was
+  drawn: the n-well under each bootstrapped string (7 units folded at about 1.7 um pitch, 6600 um^2 and
+  330 um of edge) at 0.6 pF at 0.45 V reverse bias with the kit's n-well junction constants
+  (0.09 fF/um^2, 0.58 fF/um), and 5 fF of wiring on each op-amp input. The extraction of the drawn
+  network now brings them (Drawn network).
 
 The network is a cell of its own, acardet_amp_net, which acardet_amp uses beside the op-amp. The
 stability bench places the Tian probe between the op-amp's output and that same cell, so it measures
@@ -441,6 +444,99 @@ The filters' extra 147 fF leaves the gain alone, because the gain is set at DC b
 and the resistive loading. It lengthens the extracted filter time constant by about 5%, so the
 extracted wake-up and phase drift are slightly pessimistic.
 
+## Drawn network (layout/acardet_amp_net.tcl)
+
+The difference amplifier's network is drawn by one Magic Tcl script from the kit's generators, with the
+helpers of layout/draw.tcl (`make layout` writes build/layout/acardet_amp_net.gds, and `make layout-png`
+the picture below). `make layout` of 2026-12-25 printed a bounding box of 145.3 x 90.2 um (13,096 um^2,
+the area figure of signoff/acardet_amp_net.toml), under the plan's 0.03 mm^2, which assumed a 2.5 um pitch
+of poly where the units keep the generator's 0.83 um.
+
+![acardet_amp_net layout](acardet_amp_net_layout.png)
+
+The picture is the drawn layout, `make layout-png` on the GDS of `make layout`, 2026-12-25 (poly red,
+metal1 blue, metal2 crimson, metal3 green, metal4 yellow, MIM plates dark).
+
+All 24 resistors are one row of equal units, the generator's snake sky130_fd_pr__res_high_po_0p35 of
+7 fingers of 72.14 um, which extracts as l = 501.6 um, the schematic's unit. Each unit is 5.33 um wide and
+the row's pitch is 5.81 um, so the finger pitch is the same across unit boundaries. Every unit has the
+same orientation, with its first finger's end at the bottom and its last finger's end at the top. The
+network's axis is x = 0, and the row reads, left to right:
+
+| group | units | body |
+|---|---|---|
+| OUT well | R2N10, R2N9, R2N8, R2N7, R2N6, R2N5, R2N4 | n-well tied to OUT |
+| substrate | dummy, R2N3, R2P2, R2N1, R1N, R1P, R2P1, R2N2, R2P3, dummy | p-tap ring on VSS |
+| VREF well | R2P4, R2P5, R2P6, R2P7, R2P8, R2P9, R2P10 | n-well tied to VREF |
+
+The substrate units of the two sides alternate, and the group is the mirror image of itself about the
+axis with the sides exchanged. Each side's two input units (R1 and its first R2 unit) lie on its own side
+of the axis, beside its input pin. Each well is the kit's guard ring (n-tap in the n-well) around its
+seven units, 0.925 um beyond the poly at the ends and 0.785 um at the sides. The OUT well's ring is tied
+at its outer side to the bottom end of R2N10, which is OUT, and the VREF well's in the same way to R2P10.
+The dummies have both ends on the substrate ring.
+
+| net | drawn as |
+|---|---|
+| series nodes inside a well | metal1 between adjacent units' ends, over the units' own turns |
+| N1, N3, P1, P3 | metal1 tracks above the row, N1 reached on metal2 over P1 |
+| N2, P2 | metal1 tracks under the row, P2 reached on metal2 over N2 |
+| INN, INP | metal1 along the bottom ends of the two input units, then metal2 0.5 um wide at x = -10 and +10 um to the bottom edge |
+| INA, INB | metal2 from the top ends of R1P and R1N to the top edge at x = +3 and -3 um |
+| C2N, C2P | 3 x 3 um MIMs either side of the input wires at the bottom edge, mirrored; each top plate reaches its input wire on metal4 and a via3 and via2 stack, each bottom plate is joined to OUT or VREF on a metal3 wire along the bottom edge |
+
+| port | layer | place |
+|---|---|---|
+| INN, INP | metal2 | x = -10 and +10 um, at the bottom edge |
+| INB, INA | metal2 | x = -3 and +3 um, at the top edge |
+| OUT, VREF | metal3 | the wires to C2's bottom plates, near the left and right ends |
+| VSS | metal1 | the substrate ring's left side |
+
+INP's metal2 between the row and the bottom edge has a VREF metal2 line 1 um to each side of its centre,
+and below its via stack a VREF metal3 plate over it, joined to C2P's bottom plate. OUT, its well and C2N
+lie on the other side of the axis, more than 20 um from INP.
+
+Extracted wiring capacitance (`signoff extract signoff/acardet_amp_net.toml`, Magic, capacitance only,
+2026-12-25):
+
+| net | in all | to VSS | to VREF | to OUT | to the inverting string | other |
+|---|---|---|---|---|---|---|
+| INP | 5.26 fF | 2.33 fF | 2.53 fF | none | 0.26 fF (N2 0.255, INN 0.022) | P2 0.12 fF |
+| INN | 4.15 fF | 2.63 fF | none | 1.15 fF | 0.18 fF (N2) | P2 0.17 fF, INP 0.02 fF |
+
+Coupling into INP from OUT, its well, C2N's bottom plate and the inverting string is 0.28 fF in all
+against the 2 fF budget, most of it where INP's metal2 crosses the N2 track. INN and INP each carry
+under 10 fF of wiring. INN's 1.15 fF to OUT lies across C2N and includes about 0.6 fF of metal4 over
+C2N's own top plate, which Magic counts as coupling to the bottom plate (the same over-count as L1,
+about 2.6 x 2.6 um^2 x 84 aF/um^2). Each well's junction to the substrate extracts as 406 fF (OUT) and
+408 fF (VREF), against the schematic's estimate of 0.6 pF for a well twice the size.
+
+The loop with the drawn network, against the schematic with its estimated loads (bench stability; drawn:
+`signoff run signoff/acardet_amp_net.toml`, extracted network and op-amp schematic, 2026-12-25, where
+`signoff sim signoff/acardet.toml stability --corner tt` gave the same figures at tt; schematic:
+`signoff sim signoff/acardet.toml stability` at commit 8bec0c0, 2026-12-25):
+
+| figure | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| phase margin, drawn (limit 60 deg in the network's row, 45 deg in the macro's) | 71.1 deg | 73.0 deg | 68.1 deg |
+| phase margin, schematic | 71.7 deg | 73.0 deg | 69.3 deg |
+| A0 in place, drawn | 93.1 dB | 94.0 dB | 90.6 dB |
+| A0 in place, schematic | 93.1 dB | 94.0 dB | 90.6 dB |
+| unity-gain frequency, drawn | 1.035 MHz | 1.040 MHz | 0.976 MHz |
+| unity-gain frequency, schematic | 1.076 MHz | 1.085 MHz | 1.006 MHz |
+| gain margin, drawn | 29.6 dB | 29.6 dB | 27.8 dB |
+| gain margin, schematic | 28.3 dB | 29.3 dB | 24.8 dB |
+
+A0 is a DC figure of the op-amp, which the network's capacitance leaves unchanged. The chain, flatness,
+square-law and model benches were not run with the drawn network.
+
+signoff/acardet_amp_net.toml checks the network alone: DRC in the kit's KLayout deck and in Magic's full
+rules, LVS against cells/amp_net.spice, and the row net_phase_margin (stability.pm_deg at least 60 deg at
+every corner) on the extraction. LVS does not compare resistor bodies, so a string whose well is tied to
+the wrong net still matches. The planted fault tests/faults/amp_net_out_well_on_vss.patch ties the OUT
+well to VSS. On a copy with the patch, LVS and DRC passed and the phase margin fell to 40.9, 42.5 and
+40.1 deg at tt, ss_cold and ff_hot (`signoff run`, 2026-12-25), so the row fails at every corner.
+
 ## Real-number model (model/acardet_model.sv): R11, S2
 
 The model describes acardet as real-valued nodes updated every 10 ns. RF lowers FDET by the detector's
@@ -625,6 +721,7 @@ fail at some corner. What each fault gave is in doc/verification.md.
 | tests/faults/chopper_phases_swapped.patch | the chopper's switches are wired to the filters the other way round | model |
 | tests/faults/seq_chop_not_cleared.patch | the sequencer's clear leaves chop out | logic_bench |
 | tests/faults/rf_joint_short_bus.patch (signoff/acardet_core.toml) | the bus joining the detector's two Rf units ends one column short | lvs |
+| tests/faults/amp_net_out_well_on_vss.patch (signoff/acardet_amp_net.toml) | the inverting side's n-well is tied to VSS instead of OUT | net_phase_margin |
 
 ## Four-tap mode (acardet_quad)
 

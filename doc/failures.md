@@ -216,3 +216,13 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   them the gates that open, moved sooner.
 - Fix: P0 and P1 keep their estimated load, and the PB inverters' NMOS is 0.4 um long, so the gates
   that close rise a little later: 4.79, 6.80 and 3.80 ns.
+
+## Drawn network (layout/acardet_amp_net.tcl)
+- First DRC run: the via stacks from the C2 top plates to the input wires sat 0.6 um from the MIMs
+  (capm.2b_a asks 1.2 um from the bottom plate, capm.11 1.34 um from the top plate). Fix: the MIMs moved
+  1.3 um outward, away from the input wires.
+- Magic's full rules found the precision-resistor marker closer than 0.525 um to the n-tap ring at the
+  lower end of every unit in the wells, with the ring at the generator's own 0.525 um from the poly and
+  still at 0.725 um. Magic builds that marker from the resistor grown and widened to its minimum width,
+  and the reach at the lower ends was not traced further. Fix: the ring 0.925 um beyond the poly at both
+  ends.
