@@ -61,7 +61,7 @@ crossings: rtl layout
 
 # Each block is drawn in a working folder of its own, which starts empty so that no old cell is drawn
 # over and blocks can be drawn side by side.
-LAYOUTS := acardet_core
+LAYOUTS := acardet_core acardet_opamp
 
 layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 
