@@ -63,13 +63,27 @@ crossings: rtl layout
 # over and blocks can be drawn side by side.
 LAYOUTS := acardet_core acardet_opamp
 
-layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds)
+# Drawn blocks with arrays are simulated from a netlist of their own: ext2spice merges parallel units
+# into one device with M equal to the count, and the step after it gives each such device mult equal to
+# m, as the schematic has it, and drops the shorted dummies.
+MERGED := acardet_opamp
+acardet_opamp_PORTS := VDD VSS INP INN OUT IB PD_N
+
+layout: $(LAYOUTS:%=$(BUILD)/layout/%.gds) $(MERGED:%=$(BUILD)/layout/%.spice)
 
 $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	rm -rf $(BUILD)/layout/$* && mkdir -p $(BUILD)/layout/$*
 	cd $(BUILD)/layout/$* && $(MAGIC) -dnull -noconsole \
 		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/$*.tcl > magic.log 2>&1
 	mv $(BUILD)/layout/$*/$*.gds $@
+
+$(BUILD)/layout/%.spice: $(BUILD)/layout/%.gds layout/extract.tcl
+	rm -rf $(BUILD)/layout/$*.ext && mkdir -p $(BUILD)/layout/$*.ext
+	cp $< $(BUILD)/layout/$*.ext/
+	cd $(BUILD)/layout/$*.ext && CELL=$* PORTS="$($*_PORTS)" $(MAGIC) -dnull -noconsole \
+		-rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc $(CURDIR)/layout/extract.tcl > magic.log 2>&1
+	awk '/^X/ && $$2 == $$3 && $$3 == $$4 { next } { sub(/ M=/, " mult="); if (match($$0, / mult=[0-9.]+/)) \
+		$$0 = $$0 " m=" substr($$0, RSTART + 6, RLENGTH - 6); print }' $(BUILD)/layout/$*.ext/$*.spice > $@
 
 layout-png: $(BUILD)/layout/acardet_core.gds
 	$(PYTHON_EXE) layout/plot_core.py $< doc/acardet_core_layout.png

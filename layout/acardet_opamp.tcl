@@ -372,6 +372,12 @@ foreach net $tracks {
     wire metal2 [lindex $xs 0] [track $net] [lindex $xs end] [track $net]
 }
 foreach {net x} $pinx { pin $net metal2 $x [track $net] }
+foreach net $tracks {
+    if {![dict exists $pinx $net]} {
+        box values [lindex $ends($net) 0]um [track $net]um [lindex $ends($net) 0]um [track $net]um
+        label $net c metal2
+    }
+}
 
 # inputs on the top edge, each a metal2 wire down to its gate lines
 foreach {net x} $pins {
