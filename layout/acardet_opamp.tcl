@@ -244,6 +244,7 @@ to PD $xd $yc
 to PD_N 23.0 $yg
 to VDD $xs $yc
 
+# PB park device XMQ2: its source reaches its net through the slot alone, with no tie to its ring
 set y [expr {$y - [ringy op_pinv] - [ringy op_ppark] - 0.84}]
 place op_ppark 23.0 $y
 lassign [single op_ppark 23.0 $y] xd xs yc yg
