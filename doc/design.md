@@ -441,6 +441,97 @@ The filters' extra 147 fF leaves the gain alone, because the gain is set at DC b
 and the resistive loading. It lengthens the extracted filter time constant by about 5%, so the
 extracted wake-up and phase drift are slightly pessimistic.
 
+## Drawn op-amp (layout/acardet_opamp.tcl)
+
+The op-amp is drawn by one Magic Tcl script from the kit's device generators, with the helpers of
+layout/draw.tcl. `make layout` writes build/layout/acardet_opamp.gds and the op-amp's own extracted
+netlist, build/layout/acardet_opamp.spice. The cell is 62.5 x 66.2 um (4,140 um^2, `signoff run
+signoff/acardet_opamp.toml`, 2026-12-25), within the 0.005 mm^2 of the plan.
+
+Floorplan, top to bottom:
+
+| band | contents |
+|---|---|
+| top | the first-stage mirror on the left (XMP5 and XMP6 over XMP7 and XMP8), the input pair centred on x = 0 in an n-well of its own on TAIL, and the PMOS bias and park devices on the right, one a band (XMPC, XMP4, XMP3, XMI1, XMQ2, XMQ3, XMQ4) |
+| array | the 80 units of XMP9 and the two of XMPB in one array across the cell |
+| channel | one horizontal metal2 track a net, with the ports at its ends |
+| bank | the 2/8 um NMOS units on IB: the folding sinks over the bias units |
+| bottom | XMNC and the NMOS park devices and inverter on the left, the cascodes XMN5 and XMN6, then XMN9 with the Miller MIM beside it |
+
+Metal1 is local to a device, metal2 runs horizontally and metal3 vertically. Each terminal reaches its
+net by a metal3 drop to the channel, so no net other than S5 and S6 is routed across a band. Metal4 is
+used only on the MIM's top plate. The PMOS bands share n-wells tied to VDD, and the bias devices on the
+right hop over metal2 to one slot a net on that side.
+
+| devices | arrangement |
+|---|---|
+| XMP1, XMP2 (pfet_01v8_lvt, 4 fingers of 10/2 each) | two rows, D B B A A D over D A A B B D, a common centroid with a dummy at each row end; the dummies have every terminal on TAIL |
+| XMN3, XMN4 (nfet_01v8 2/8, 3 units each) | one row, A B A B A B, over the bias units XMNB, XMN1, XMN2, XMN1, XMNB and a dummy |
+| XMP5, XMP6 (2 fingers of 10/2 each) | side by side in one row, D 5 5 6 6 D; XMP7 and XMP8 (10/1) side by side under them |
+| XMP9, XMPB (pfet_01v8 1/2 units) | 4 rows of 11 finger pairs that share a drain; the master pair sits in the middle of the second row, and each of the three lower rows ends in a dummy pair; the end fingers of every row are dummies |
+| XCC (14 x 14 um MIM) | beside XMN9, whose drain joins the bottom plate (OUT) on metal3 |
+
+| port | layer | place |
+|---|---|---|
+| INN | metal2, 0.5 um wide | top edge, x = -10 um |
+| INP | metal2, 0.5 um wide | top edge, x = +10 um |
+| VDD, VSS, IB, PD_N | metal2 | left end of their channel track |
+| OUT | metal2 | right end of its track |
+
+The inner nets are labelled on their tracks, so a bench can probe them as in the schematic
+(v(xdut.x1.pb)), except S5 and S6.
+
+### Extracted netlist
+
+Magic's own netlist keeps every unit and finger: 147 devices against the schematic's 29. The Makefile
+runs layout/extract.tcl on the GDS, where ext2spice, with the hierarchy flattened and `merge
+aggressive`, writes each set of parallel units as one device with M equal to the count. An awk step then
+gives each such device mult equal to m, as the schematic has it, and drops the devices whose drain, gate
+and source are one net (the shorted dummies). The result has the schematic's 29 devices and the
+extraction's capacitance only (526.9 fF of wiring). signoff/acardet_opamp.toml and the macro
+configurations name it with the `extracted` key. The input pair comes out as 10/2 um devices with
+m = mult = 4, where the schematic has one 40/2 um device. The merged netlist also keeps the extraction's
+diffusion areas, which lump the area of a shared node on one device (the park device XMQ2 carries
+33.8 um^2 on VDD).
+
+### Figures of the drawn op-amp
+
+From `signoff run signoff/acardet_opamp.toml` (2026-12-25): bench stability, the extracted op-amp
+(capacitance only) in the schematic network, into 10 pF and 10 kOhm. The row a0 holds at least 80 dB at
+every corner, and the run printed SIGNOFF PASS.
+
+| figure | tt | ss_cold | ff_hot | schematic op-amp (tt, ss_cold, ff_hot) |
+|---|---|---|---|---|
+| a0_db | 93.13 dB | 94.04 dB | 90.56 dB | 93.1, 94.0, 90.6 dB |
+| pm_deg | 70.47 deg | 71.85 deg | 67.68 deg | |
+| ugf_mhz | 0.989 MHz | 1.003 MHz | 0.924 MHz | 1.08, 1.09, 1.01 MHz |
+| gm_db | 27.16 dB | 28.51 dB | 23.56 dB | 28.3, 29.3, 24.8 dB |
+
+The schematic column is the table under Op-amp above (CI run at commit 95d8990). The extracted
+op-amp lowers the unity-gain frequency by about 8% and the gain margin by about 1 dB. The
+same bench under signoff/acardet.toml at tt gives the same figures, since both simulate the same
+netlists. One run of the bench takes about 2.4 s of CPU at one corner, and the whole configuration
+(DRC, LVS, extraction and three corners) 9.4 s of CPU and 5.5 s of wall time.
+
+Wiring on the inputs, from the merged netlist of `make layout` (2026-12-25):
+
+| net | to VSS | to VDD | to TAIL | to its own drain | to the other input | in all |
+|---|---|---|---|---|---|---|
+| INN | 1.57 fF | 0.38 fF | 6.86 fF | 3.79 fF (FL) | 1.94 fF | 15.5 fF |
+| INP | 1.76 fF | 0.03 fF | 6.90 fF | 3.62 fF (FR) | 1.94 fF | 15.4 fF |
+
+To ground the inputs carry about 2 fF each, within the 10 fF budget. In all they carry about 15 fF,
+because the gate lines run on metal2 over the pair's own source and drain strips. Most of it goes to
+TAIL, which follows the input common mode, and to the folding nodes, which are low impedance, so the
+stability figures above already include it. Coupling from OUT to INP is 0.03 fF.
+
+The current bench at tt with the drawn op-amp (`signoff sim signoff/acardet.toml current --corner tt`,
+2026-12-25, core and op-amp extracted) gave 94.34 uA active and 0.34 nA powered down, in about 5 s of
+CPU. On a copy with tests/faults/opamp_park_rail.patch applied and `make layout` run, the same bench
+gave 12.81 uA powered down (limit 1 uA), LVS still matched and the merged netlist carried XMQ2's source
+on VSS. The chain, flatness, squarelaw and model benches were not run on the drawn op-amp, nor the
+current bench at ss_cold and ff_hot.
+
 ## Real-number model (model/acardet_model.sv): R11, S2
 
 The model describes acardet as real-valued nodes updated every 10 ns. RF lowers FDET by the detector's
@@ -621,7 +712,7 @@ fail at some corner. What each fault gave is in doc/verification.md.
 
 | patch | slip | row that fails |
 |---|---|---|
-| tests/faults/opamp_park_rail.patch | the op-amp's park device for PB has its source on VSS | idd_powerdown |
+| tests/faults/opamp_park_rail.patch (built with `make layout`) | the op-amp's park device for PB has its source on VSS, in cells/opamp.spice and in layout/acardet_opamp.tcl | idd_powerdown |
 | tests/faults/chopper_phases_swapped.patch | the chopper's switches are wired to the filters the other way round | model |
 | tests/faults/seq_chop_not_cleared.patch | the sequencer's clear leaves chop out | logic_bench |
 | tests/faults/rf_joint_short_bus.patch (signoff/acardet_core.toml) | the bus joining the detector's two Rf units ends one column short | lvs |

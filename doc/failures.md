@@ -216,3 +216,15 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   them the gates that open, moved sooner.
 - Fix: P0 and P1 keep their estimated load, and the PB inverters' NMOS is 0.4 um long, so the gates
   that close rise a little later: 4.79, 6.80 and 3.80 ns.
+
+## Drawn op-amp (layout/acardet_opamp.tcl)
+- Failed: a device cell named pinv was drawn from a kit SRAM macro's GDS instead of the generator.
+  Cause: Magic looks a cell name up in the kit's libraries before it creates a new cell. Fix: every
+  cell of the script is named with the prefix op_.
+- Failed: ext2spice with `merge aggressive` merged no device. Cause: it merges within a cell, and each
+  unit array is a subcell of its own. Fix: `ext2spice hierarchy off`, which flattens before merging.
+- Failed: the merged netlist's subcircuit had no ports when the GDS was read back. Cause: GDS keeps
+  labels but not ports. Fix: layout/extract.tcl makes each port from its label, in the schematic's order.
+- Failed: Magic DRC (met1.2) on the NMOS gate vias of the 0.5/0.15 and 4/1 devices, 0.115 um from the
+  drain strips. Cause: the nfet's gate contact sits 0.045 um closer to the diffusion than the pfet's.
+  Fix: those vias sit 0.25 um higher on a metal1 stub.
