@@ -218,9 +218,9 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   that close rise a little later: 4.79, 6.80 and 3.80 ns.
 
 ## Drawn op-amp (layout/acardet_opamp.tcl)
-- Failed: a device cell named pinv was drawn from a kit SRAM macro's GDS instead of the generator.
-  Cause: Magic looks a cell name up in the kit's libraries before it creates a new cell. Fix: every
-  cell of the script is named with the prefix op_.
+- Failed: at `gds write` the device cell named pinv was copied from a kit SRAM macro's GDS instead of
+  written as drawn. Cause: a cell of that name is in the kit's SRAM macros, on Magic's search path.
+  Fix: every cell of the script is named with the prefix op_.
 - Failed: ext2spice with `merge aggressive` merged no device. Cause: it merges within a cell, and each
   unit array is a subcell of its own. Fix: `ext2spice hierarchy off`, which flattens before merging.
 - Failed: the merged netlist's subcircuit had no ports when the GDS was read back. Cause: GDS keeps
