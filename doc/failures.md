@@ -217,6 +217,18 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 - Fix: P0 and P1 keep their estimated load, and the PB inverters' NMOS is 0.4 um long, so the gates
   that close rise a little later: 4.79, 6.80 and 3.80 ns.
 
+## Drawn op-amp (layout/acardet_opamp.tcl)
+- Failed: at `gds write` the device cell named pinv was copied from a kit SRAM macro's GDS instead of
+  written as drawn. Cause: a cell of that name is in the kit's SRAM macros, on Magic's search path.
+  Fix: every cell of the script is named with the prefix op_.
+- Failed: ext2spice with `merge aggressive` merged no device. Cause: it merges within a cell, and each
+  unit array is a subcell of its own. Fix: `ext2spice hierarchy off`, which flattens before merging.
+- Failed: the merged netlist's subcircuit had no ports when the GDS was read back. Cause: GDS keeps
+  labels but not ports. Fix: layout/extract.tcl makes each port from its label, in the schematic's order.
+- Failed: Magic DRC (met1.2) on the NMOS gate vias of the 0.5/0.15 and 4/1 devices, 0.115 um from the
+  drain strips. Cause: the nfet's gate contact sits 0.045 um closer to the diffusion than the pfet's.
+  Fix: those vias sit 0.25 um higher on a metal1 stub.
+
 ## Drawn network (layout/acardet_amp_net.tcl)
 - First DRC run: the via stacks from the C2 top plates to the input wires sat 0.6 um from the MIMs
   (capm.2b_a asks 1.2 um from the bottom plate, capm.11 1.34 um from the top plate). Fix: the MIMs moved
