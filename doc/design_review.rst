@@ -1,13 +1,13 @@
 ACARDET design-review table
 ===========================
 
-The findings of six reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
+The findings of the reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
 plan (S1 to S3), the review of the first cut (V1 to V3), the review of the signed-off design (readings
-on real parts, W1 to W5, and layout findings, L1 to L5), the review of the repaired core (M1 to M3) and
-the review of the four-tap plan (Q1 to Q7). Each row gives the failing case, its
-severity, the fix or the reason for none, and the bench, row, test or recorded run that covers it. Rows
-are named as in signoff/acardet.toml, signoff/acardet_core.toml and signoff/acardet_quad.toml, and figures as in doc/datasheet.md and
-doc/verification.md, where each names its run.
+on real parts, W1 to W5, and layout findings, L1 to L5), the review of the repaired core (M1 to M3), the
+review of the drawn-macro plan (D1 to D5) and the review of the four-tap plan (Q1 to Q7). Each row gives
+the failing case, its severity, the fix or the reason for none, and the bench, row, test or recorded run
+that covers it. Rows are named as in the configurations under signoff/, and figures as in
+doc/datasheet.md, doc/design.md and doc/verification.md, where each names its run.
 
 Severity: high, a binding row would fail or a figure would be wrong without a check failing; medium, a
 margin, a budget, the run time or a figure off by about 1%; low, a stretch row, an estimate or the
@@ -290,6 +290,52 @@ documents alone.
        -60 dBc, compression at most 0.05 dB, active and powered down, every corner): 0.5 Vrms.
      - `make linearity` (bench linearity of signoff/linearity/acardet_linearity.toml, 0.1, 0.3, 0.5 and
        1 Vrms at tt, ss_cold and ff_hot, 2026-12-25) and doc/datasheet.md (Linearity on the line).
+   * - D1
+     - Magic's own netlist keeps every unit, finger and shorted dummy: the op-amp's 29 instances become 147
+       devices, and every RF bench that holds the op-amp would run 2 to 2.5 times slower.
+     - medium
+     - The op-amp is simulated from the project's own extracted netlist (`make layout`, layout/extract.tcl):
+       ext2spice merges the parallel units with m and mult equal to the count, and the shorted dummies are
+       dropped, which leaves the schematic's 29 devices. The network's 22 units extract as 22 devices and
+       keep Magic's own netlist.
+     - the extracted key of acardet_opamp in signoff/acardet.toml, acardet_quad.toml and
+       acardet_opamp.toml; the chain at tt took 179 s of CPU with both leaves drawn against 187 s with
+       their schematics (doc/design.md, Drawn leaves in the macro benches); the CPU total that CI prints.
+   * - D2
+     - A fault that patches a drawn leaf's schematic alone no longer reaches the simulation, which reads the
+       netlist extracted from the unchanged GDS.
+     - high
+     - tests/faults/opamp_park_rail.patch patches layout/acardet_opamp.tcl as it patches cells/opamp.spice,
+       and its fault is built with `make layout`, so LVS still matches and the extracted op-amp carries
+       the slip.
+     - acardet's faults check (spec:idd_powerdown); a copy with the patch gave 12.81 uA powered down at tt
+       against 1 uA (doc/design.md, Drawn op-amp).
+   * - D3
+     - Capacitance from OUT to INP is positive feedback, about 0.9 deg of phase margin lost a fF at ff_hot,
+       and the wires between network and op-amp lie in no leaf.
+     - high
+     - INP is shielded by VREF metal2 on both sides and VREF metal3 over it; the network's INN and INP leave
+       its bottom edge at x = -10 and +10 um, where the op-amp's leave its top edge, so the assembly abuts
+       them. Extracted coupling into INP from OUT, its well, C2N and the inverting string is 0.28 fF in the
+       network and 0.03 fF from OUT in the op-amp, against 2 fF.
+     - signoff/acardet_amp_net.toml and acardet_opamp.toml (extraction, 2026-12-25, doc/design.md, Drawn
+       network and Drawn op-amp); the macro's peaking row stands in signoff/pending (acardet_macro) until
+       the macro is assembled.
+   * - D4
+     - LVS compares no resistor body and the kit's res_high_po has no body-voltage term, so the network's
+       DC ratio reads 10 with its OUT well on VSS.
+     - high
+     - The network's own row is its phase margin from the stability deck with the network extracted, and
+       its planted fault ties the OUT side's well to VSS in the layout script alone.
+     - row net_phase_margin of signoff/acardet_amp_net.toml (71.1, 73.0 and 68.1 deg, at least 60) and
+       its fault tests/faults/amp_net_out_well_on_vss.patch (40.9, 42.5 and 40.1 deg on a copy).
+   * - D5
+     - An op-amp left open-loop sits on a rail at DC, and an ideal element closing its loop would stand in
+       for the network.
+     - medium
+     - The op-amp's own row is a0_db from the stability deck, inside its real network into 10 pF and
+       10 kOhm, with the op-amp extracted.
+     - the a0 row of signoff/acardet_opamp.toml (93.1, 94.0 and 90.6 dB, at least 80).
    * - Q1
      - No row checked which line codes 0, 1 and 3 select: a decoder that swaps taps 0 and 3, or closes
        two taps together, passed every planned row, since the function row tries sel = 2 alone and
