@@ -10,10 +10,6 @@ SHORT_WINDOW_S = 0.5e-6  # flatness, squarelaw: the last 0.5 us of each 2 us pha
 WAKE_BAND = 0.02  # wake-up: within 2% of the output change that 30 mVrms causes
 PHASE_S = 3.6e-6  # chain: 180 cycles of the 50 MHz clock, so reading windows end 3.6 us apart
 
-# the single tap's readings in mV at tt by line level in mVrms: squarelaw bench, core extracted,
-# clean-clone CI run of 2026-12-24 at 568102a
-SINGLE_TAP_READINGS_MV = {5: 1.99992, 10: 7.96322, 20: 31.3558, 30: 68.8915}
-
 # weights of the four windows V1a, V1b, V0a, V0b (x 1/2) for noise that CHOP inverts at OUT and for noise it does not
 CHOPPED_PATTERN = (1, 1, -1, -1)
 UNCHOPPED_PATTERN = (1, -1, -1, 1)
@@ -561,20 +557,24 @@ def tap_phases(table, window_s):
 
 
 def bench_quad_select(tables):
-    """Each tap's reading against the single tap's at its own line's level."""
+    """Each tap's reading against the square law fitted to the four taps of the same run, k Vrms^2."""
     lit, zero = (tap_phases(table, SHORT_WINDOW_S) for table in tables)
-    figures, worst = {}, 0.0
+    levels, values = [], []
     for tap in range(4):
         try:
-            value = reading(lit[(tap, 0)], lit[(tap, 1)], zero[(tap, 0)], zero[(tap, 1)])
+            values.append(reading(lit[(tap, 0)], lit[(tap, 1)], zero[(tap, 0)], zero[(tap, 1)]))
         except KeyError as missing:
             raise MeasureError(f"no whole phase of tap {missing.args[0][0]} in chopper state {missing.args[0][1]}") from None
-        level = round(column(tables[0], f"lvl{tap}")[-1], 3)
-        if level not in SINGLE_TAP_READINGS_MV:
-            raise MeasureError(f"line {tap} is at {level:g} mVrms, where the single tap has no reading")
-        figures[f"reading{tap}_mv"] = value * 1e3
-        worst = max(worst, abs(value * 1e3 / SINGLE_TAP_READINGS_MV[level] - 1) * 100)
-    figures["select_err_pct"] = worst
+        levels.append(round(column(tables[0], f"lvl{tap}")[-1], 3))
+    if len(set(levels)) != 4:
+        raise MeasureError(f"the lines' levels {levels} mVrms must all differ, so that each code finds its own line")
+
+    _, k = square_law_error([level * 1e-3 for level in levels], values)
+    figures = {f"reading{tap}_mv": value * 1e3 for tap, value in enumerate(values)}
+    errors = [abs(value / (k * (level * 1e-3) ** 2) - 1) * 100 for level, value in zip(levels, values)]
+    figures.update({f"select_err{tap}_pct": error for tap, error in enumerate(errors)})
+    figures["select_fit_v2"] = k / NOMINAL_GAIN
+    figures["select_err_pct"] = max(errors)
     return figures
 
 

@@ -53,8 +53,8 @@ def select_columns(readings, zero_offsets, levels, order=(0, 1, 2, 3), period=2e
     return columns
 
 
-SINGLE = measure.SINGLE_TAP_READINGS_MV
 LEVELS = (5, 10, 20, 30)
+K = 78.0  # reading over Vrms^2, 7.8 V^-1 over the nominal gain of 10
 
 
 class Folder(unittest.TestCase):
@@ -110,28 +110,51 @@ class QuadCore(Folder):
 
 
 class QuadSelect(Folder):
-    def readings(self, order=(0, 1, 2, 3)):
-        return [SINGLE[LEVELS[k]] * 1e-3 for k in order]
+    def readings(self, order=(0, 1, 2, 3), levels=LEVELS):
+        return [K * (levels[k] * 1e-3) ** 2 for k in order]
 
-    def test_each_tap_against_the_single_tap(self):
+    def rest(self):
+        return select_columns([0] * 4, [0] * 4, [0] * 4)
+
+    def test_taps_on_one_square_law(self):
         offsets = [0.004, -0.003, 0.002, -0.001]
         lit = select_columns(self.readings(), offsets, LEVELS)
         zero = select_columns([0, 0, 0, 0], offsets, [0, 0, 0, 0])
         figures = self.select(lit, zero)
         self.assertAlmostEqual(figures["select_err_pct"], 0.0, delta=0.05)
-        self.assertAlmostEqual(figures["reading3_mv"], SINGLE[30], delta=0.05)
+        self.assertAlmostEqual(figures["select_fit_v2"], 7.8, delta=0.01)
+        self.assertAlmostEqual(figures["reading3_mv"], 70.2, delta=0.01)
 
-    def test_a_low_tap_in_either_place(self):
+    def test_the_fit_follows_the_run(self):
+        values = [2 * value for value in self.readings()]
+        figures = self.select(select_columns(values, [0] * 4, LEVELS), self.rest())
+        self.assertAlmostEqual(figures["select_err_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["select_fit_v2"], 15.6, delta=0.02)
+
+    def test_a_high_tap_in_either_place(self):
+        # the fit is the geometric mean of R / Vrms^2, so one tap 10% high sits 1.1 / 1.1^(1/4) - 1 above it
         for tap in (0, 3):
             values = self.readings()
-            values[tap] *= 0.9
-            figures = self.select(select_columns(values, [0] * 4, LEVELS), select_columns([0] * 4, [0] * 4, [0] * 4))
-            self.assertAlmostEqual(figures["select_err_pct"], 10.0, delta=0.1)
+            values[tap] *= 1.1
+            figures = self.select(select_columns(values, [0] * 4, LEVELS), self.rest())
+            self.assertAlmostEqual(figures["select_err_pct"], 7.41, delta=0.02)
+            self.assertAlmostEqual(figures[f"select_err{tap}_pct"], 7.41, delta=0.02)
+            self.assertAlmostEqual(figures[f"select_err{3 - tap}_pct"], 2.35, delta=0.02)
 
     def test_swapped_taps_fail_by_far(self):
-        figures = self.select(select_columns(self.readings((3, 1, 2, 0)), [0] * 4, LEVELS),
-                              select_columns([0] * 4, [0] * 4, [0] * 4))
-        self.assertGreater(figures["select_err_pct"], 90)
+        figures = self.select(select_columns(self.readings((3, 1, 2, 0)), [0] * 4, LEVELS), self.rest())
+        self.assertGreater(figures["select_err_pct"], 1000)
+
+    def test_a_negative_reading_fails(self):
+        values = self.readings()
+        values[1] = -values[1]
+        with self.assertRaises(measure.MeasureError):
+            self.select(select_columns(values, [0] * 4, LEVELS), self.rest())
+
+    def test_equal_levels_fail(self):
+        levels = (5, 10, 20, 20)
+        with self.assertRaises(measure.MeasureError):
+            self.select(select_columns(self.readings(levels=levels), [0] * 4, levels), self.rest())
 
     def test_a_missing_zero_run_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -141,12 +164,7 @@ class QuadSelect(Folder):
     def test_a_tap_never_read_fails(self):
         lit = select_columns(self.readings(), [0] * 4, LEVELS, order=(0, 1, 2, 2))
         with self.assertRaises(measure.MeasureError):
-            self.select(lit, select_columns([0] * 4, [0] * 4, [0] * 4))
-
-    def test_a_level_the_single_tap_never_read_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            self.select(select_columns(self.readings(), [0] * 4, (5, 10, 20, 25)),
-                        select_columns([0] * 4, [0] * 4, [0] * 4))
+            self.select(lit, self.rest())
 
 
 def function_columns(reading=0.045, offset=0.004, r_next=0.010, lag=0.00035, ready_pulses=True):
