@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from measure import (MeasureError, averaging_count, bench_quad_select, edges, noise_groups, read_pair, read_raw,
-                     read_table, reading_sigma, sample, short_phases, state_reading)
+                     read_table, reading, reading_sigma, sample, short_phases, state_reading)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -16,11 +16,14 @@ VREF = 0.36  # as bench_env.inc sets it
 BEND = 0.020  # the amplifier leaves its linear range within this of each clip level
 FLOOR_BAND = 0.050  # over range: a state within this of the floor
 CEILING_BAND = 0.120  # or within this of the ceiling, which spreads over mismatch and the floor does not
+SYMMETRY_FRACTION = 0.02  # or the RF pair's steps unequal by more than this of the reading
+SYMMETRY_ALLOWANCE = 0.008  # and this, 4 sigma of the two steps' sum in one reading at ff_hot
 WINDOW_S = 1.0e-6  # the tester's reading window
 RECORD = 100  # readings at each level of the model's noise record
 RECORD_LEVELS_MV = (3, 5, 10, 30)
 SEED = 1
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+# a figure, or a measure as ngspice prints it with its interval after the value
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)(?:\s+from=.*)?\s*$")
 
 # decks and what each includes ahead of its body, besides the corner's header and netlist
 DECKS = {
@@ -32,12 +35,16 @@ DECKS = {
     "quad_core": ("benches/model_quad_core.sp", ["benches/bench_env.inc"]),
     "quad_amp": ("benches/model_amp.sp", ["cells/amp.spice", "benches/bench_env.inc"]),
     "quad_select": ("benches/quad_select.sp", ["cells/quad.spice", "cells/amp.spice", "benches/bench_env.inc"]),
+    "headroom": ("benches/headroom.sp", ["cells/acardet.spice", "cells/amp.spice", "benches/bench_env.inc"]),
 }
 # lines of a deck's body that another deck replaces: the four-tap amplifier is biased by the quad core
 REPLACE = {
     "quad_amp": {"Xcore vdd 0 rf ibias pd_n fdet frep ib_amp acardet_core":
                  "Xcore vdd 0 rf rf rf rf ibias pd_n fdet0 fdet1 fdet2 fdet3 frep ib_amp acardet_quad_core"},
 }
+# the datasheet's floor and ceiling of each corner, at which a tester sets the over-range bands
+DATASHEET_CLIP_LEVELS = {"tt": (0.016, 0.800), "ss_cold": (0.016, 0.778), "ff_hot": (0.018, 0.790)}
+HARD_CLIP = 0.005  # a state this close to the part's own clip level has stopped following the RF
 SOURCES = ["benches/model_tester.sv", "model/acardet_model.sv", "rtl/acardet_seq.sv"]
 QUAD_SOURCES = ["benches/quad_model_tester.sv", "model/acardet_quad_model.sv"]
 
@@ -136,6 +143,16 @@ def unclipped_level(parameters, vref=VREF, bend=BEND):
     return level_for_swing(parameters, min(parameters["OUT_MAX"] - bend - centre, centre - parameters["OUT_MIN"] - bend))
 
 
+def header_parameters(path):
+    """The .param lines that follow the last .include of signoff's header: the supply and any parameter that a
+    row or --at sets, which a deck's own includes (the bias of bench_env.inc) must not override."""
+    with open(path) as handle:
+        lines = [line.strip() for line in handle]
+    includes = [i for i, line in enumerate(lines) if line.lower().startswith(".include")]
+    start = includes[-1] + 1 if includes else 0
+    return [line for line in lines[start:] if line.lower().startswith(".param")]
+
+
 def start_deck(name, env, parameters=None):
     """Writes the deck with the corner's header and netlist ahead of its body, and starts ngspice on it.
     The body's own includes give way to the listed ones, as signoff replaces a deck's cells with its netlists."""
@@ -149,6 +166,7 @@ def start_deck(name, env, parameters=None):
         body = body.replace(old, new)
     lines = [title, f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
     lines += [f".include {os.path.abspath(path)}" for path in includes]
+    lines += header_parameters(env["SIGNOFF_HEADER"])
     lines += [f".param {key}={value!r}" for key, value in (parameters or {}).items()]
     deck = os.path.join(env["SIGNOFF_DIR"], f"model_{name}.sp")
     with open(deck, "w") as handle:
@@ -239,6 +257,20 @@ def over_range(states, out_min, out_max, floor_band=FLOOR_BAND, ceiling_band=CEI
     return int(any(not out_min + floor_band < value < out_max - ceiling_band for value in states))
 
 
+def symmetry_sum(states):
+    """(V1a - V0a) + (V1b - V0b), which is zero in a linear part."""
+    if len(states) != 4:
+        raise MeasureError(f"{len(states)} states, not the four V1a, V1b, V0a, V0b")
+    v1a, v1b, v0a, v0b = states
+    return (v1a - v0a) + (v1b - v0b)
+
+
+def asymmetric(states, fraction=SYMMETRY_FRACTION, allowance=SYMMETRY_ALLOWANCE):
+    """1 when the RF pair's steps from the zero pair differ by more than fraction of the reading and allowance."""
+    steps = symmetry_sum(states)
+    return int(not abs(steps) <= fraction * abs(reading(*states)) + allowance)
+
+
 def block_parameters(env, temp_c, core_deck, amp_deck, wake_file, node):
     """The model's parameters from the core's and the amplifier's decks: the core's level, n Vt, tap divider,
     shift at 30 mVrms and wake-up, the detector's filter named node; the amplifier at the filters' level."""
@@ -323,22 +355,76 @@ def quad_main(env):
     return 0
 
 
+def clip_flags(states, own_floor, own_ceiling, band_levels):
+    """The tester's two rules on one part's states, with the bands at the datasheet's levels, against whether a
+    state sits at the part's own clip level: {clipped, over_range, asymmetric, bands_missed, unflagged_clipped}."""
+    if not own_ceiling > own_floor:
+        raise MeasureError(f"the part's own floor {own_floor:.4g} V is not under its ceiling {own_ceiling:.4g} V")
+    v1a, v1b = states[0], states[1]
+    clipped = int(v1a >= own_ceiling - HARD_CLIP or v1b <= own_floor + HARD_CLIP)
+    bands = over_range(states, *band_levels)
+    unequal = asymmetric(states)
+    return {"clipped": clipped, "over_range": bands, "asymmetric": unequal,
+            "bands_missed": int(clipped and not bands), "unflagged_clipped": int(clipped and not (bands or unequal))}
+
+
+def clip_main(env, level):
+    """One part's RF pair at level against its own clip levels, from the headroom deck on the same part."""
+    with background_decks() as runs:
+        try:
+            band_levels = DATASHEET_CLIP_LEVELS.get(env["SIGNOFF_CORNER"])
+            if band_levels is None:
+                raise MeasureError(f"the datasheet gives no clip levels at corner {env['SIGNOFF_CORNER']}")
+            runs.append(start_deck("ref", env, {"vrms_mv": level * 1e3}))
+            own = figures(run_deck("headroom", env), ["out_a", "out_b", "out_ceiling", "out_floor"])
+            finish_deck(runs.pop())
+            found = short_phases(read_table(os.path.join(env["SIGNOFF_DIR"], "model_ref.dat")))
+            on, zero = (round(level * 1e3, 3), 2.4), (0, 2.4)
+            states = [found[on + (0,)], found[on + (1,)], found[zero + (0,)], found[zero + (1,)]]
+            flags = clip_flags(states, own["out_floor"], own["out_ceiling"], band_levels)
+            value = reading(*states)
+            steps = symmetry_sum(states)
+        except KeyError as missing:
+            print(f"Error: model: no whole phase at {missing.args[0]} (mVrms, GHz, chop)")
+            return 1
+        except (MeasureError, OSError) as error:
+            print(f"Error: model: {error}")
+            return 1
+
+    for name, state in zip(("v1a", "v1b", "v0a", "v0b"), states):
+        print(f"out_{name} = {state:.6g}")
+    print(f"own_ceiling = {own['out_ceiling']:.6g}")
+    print(f"own_floor = {own['out_floor']:.6g}")
+    print(f"own_zero_a = {own['out_a']:.6g}")
+    print(f"own_zero_b = {own['out_b']:.6g}")
+    print(f"reading_mv = {value * 1e3:.6g}")
+    print(f"symmetry_sum_mv = {steps * 1e3:.6g}")
+    print(f"symmetry_pct = {steps / value * 100 if value else float('nan'):.6g}")
+    for name, flag in flags.items():
+        print(f"{name} = {flag}")
+    return 0
+
+
 def main(argv):
-    env = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP")}
-    if len(argv) == 3 and argv[1] == "--level":
+    env = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
+                                                "SIGNOFF_CORNER")}
+    if len(argv) == 3 and argv[1] in ("--level", "--clip"):
         level = float(argv[2]) * 1e-3
     elif len(argv) == 1:
         level = VRMS
     elif len(argv) == 2 and argv[1] == "--quad":
         level = None
     else:
-        print("Error: usage: model.py [--level MVRMS | --quad]")
+        print("Error: usage: model.py [--level MVRMS | --clip MVRMS | --quad]")
         return 2
     if not all(env.values()):
-        print("Error: model: run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP")
+        print("Error: model: run through signoff, which sets SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST, SIGNOFF_TEMP "
+              "and SIGNOFF_CORNER")
         return 2
     if level is None:
         return quad_main(env)
+    if argv[1] == "--clip":
+        return clip_main(env, level)
     with background_decks() as runs:
         try:
             temp_c = float(env["SIGNOFF_TEMP"])
@@ -353,14 +439,15 @@ def main(argv):
             parameters["VRMS"] = level
 
             # one reading's noise at OUT, and the white density at OUT that gives the model the same
-            settings = {"FLOOR_BAND": FLOOR_BAND, "CEILING_BAND": CEILING_BAND}
+            settings = {"FLOOR_BAND": FLOOR_BAND, "CEILING_BAND": CEILING_BAND, "SYMMETRY_FRACTION": SYMMETRY_FRACTION,
+                        "SYMMETRY_ALLOWANCE": SYMMETRY_ALLOWANCE}
             if recording:
                 finish_deck(runs.pop())
                 sigma = noise_sigma(os.path.join(env["SIGNOFF_DIR"], "noise_out.raw"))
                 parameters["OUT_NOISE"] = sigma * math.sqrt(2 * WINDOW_S)
                 settings.update(RECORD=RECORD, SEED=SEED)
             model = run_model(env["SIGNOFF_DIR"], {**parameters, **settings},
-                              ("reading_mv", "gain_v2", "t_wake_us", "over_range"))
+                              ("reading_mv", "gain_v2", "t_wake_us", "over_range", "asymmetric"))
             if recording:
                 record = record_figures(read_record(os.path.join(env["SIGNOFF_DIR"], "model_record.dat")), sigma)
 
@@ -371,6 +458,8 @@ def main(argv):
             reference = state_reading(found, *on, zero) * 1e3
             states = {"v1a": found[on + (0,)], "v1b": found[on + (1,)], "v0a": found[zero + (0,)], "v0b": found[zero + (1,)]}
             flagged = over_range(states.values(), parameters["OUT_MIN"], parameters["OUT_MAX"])
+            steps = symmetry_sum(list(states.values()))
+            unequal = asymmetric(list(states.values()))
             unclipped = unclipped_level(parameters)
             error_pct = model_error(model["reading_mv"], reference)
         except (MeasureError, OSError) as error:
@@ -388,6 +477,10 @@ def main(argv):
         print(f"out_{name}_transistors = {value:.6g}")
     print(f"over_range_model = {model['over_range']:g}")
     print(f"over_range_transistors = {flagged}")
+    print(f"symmetry_sum_transistors_mv = {steps * 1e3:.6g}")
+    print(f"symmetry_pct_transistors = {steps * 1e3 / reference * 100:.6g}")
+    print(f"asymmetric_model = {model['asymmetric']:g}")
+    print(f"asymmetric_transistors = {unequal}")
     if recording:
         print(f"reading_sigma_mv = {sigma * 1e3:.6g}")
         for level_mv, values in record.items():

@@ -23,6 +23,8 @@ module model_tester #(
     parameter real OUT_NOISE   = 0.0,
     parameter real FLOOR_BAND  = 0.05,
     parameter real CEILING_BAND = 0.12,
+    parameter real SYMMETRY_FRACTION = 0.02,
+    parameter real SYMMETRY_ALLOWANCE = 0.008,
     parameter integer SEED     = 1,
     parameter integer RECORD   = 0
 );
@@ -140,6 +142,7 @@ module model_tester #(
         $display("t_wake_us = %.6g", t_wake_ns * 1e-3);
         $display("idd_on_ua = %.6g", idd_on * 1e6);
         $display("over_range = %0d", over_range(on_0, on_1, zero_0, zero_1, OUT_MIN, OUT_MAX, FLOOR_BAND, CEILING_BAND));
+        $display("asymmetric = %0d", asymmetric(on_0, on_1, zero_0, zero_1, SYMMETRY_FRACTION, SYMMETRY_ALLOWANCE));
 
         // record: RECORD readings at each level, noisy and noiseless
         if (RECORD > 0) begin

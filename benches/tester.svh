@@ -18,3 +18,18 @@ function automatic bit over_range(input real v1a, input real v1b, input real v0a
         || near_clip(v0a, out_min, out_max, floor_band, ceiling_band)
         || near_clip(v0b, out_min, out_max, floor_band, ceiling_band);
 endfunction
+
+// the RF pair's steps from the zero pair, equal and opposite in a linear part
+function automatic real symmetry_sum(input real v1a, input real v1b, input real v0a, input real v0b);
+    return (v1a - v0a) + (v1b - v0b);
+endfunction
+
+// the steps unequal by more than a fraction of the reading and an allowance for the reading's noise
+// Written as "not within the limit", so a NaN state is flagged as well.
+function automatic bit asymmetric(input real v1a, input real v1b, input real v0a, input real v0b,
+                                  input real fraction, input real allowance);
+    real sum, value;
+    sum = symmetry_sum(v1a, v1b, v0a, v0b);
+    value = state_reading(v1a, v1b, v0a, v0b);
+    return !((sum < 0.0 ? -sum : sum) <= fraction * (value < 0.0 ? -value : value) + allowance);
+endfunction

@@ -34,6 +34,11 @@ class Figures(unittest.TestCase):
         with self.assertRaises(MeasureError):
             model.figures("alpha = 0.9\n", ["alpha", "shift_mv"])
 
+    def test_reads_a_measure_with_its_interval(self):
+        found = model.figures("out_ceiling         =  6.565665e-01 from=  7.000000e-06 to=  8.000030e-06\n",
+                              ["out_ceiling"])
+        self.assertAlmostEqual(found["out_ceiling"], 0.6565665, delta=1e-9)
+
     def test_garbled_figure_fails(self):
         with self.assertRaises(MeasureError):
             model.figures("alpha = 0.9\nshift_mv = nan\n", ["alpha", "shift_mv"])
@@ -176,6 +181,85 @@ class OverRange(unittest.TestCase):
     def test_bands_wider_than_the_range_fail(self):
         with self.assertRaises(MeasureError):
             model.over_range([0.3, 0.3, 0.3, 0.3], 0.015, 0.18, 0.05, 0.12)
+
+
+def steps(swing, error, middle=0.36):
+    """V1a, V1b, V0a, V0b: the RF pair +-swing about a zero pair at middle, both phases moved by error / 2."""
+    return [middle + swing + error / 2, middle - swing + error / 2, middle, middle]
+
+
+class Symmetry(unittest.TestCase):
+    def test_known_sum_in_either_sign(self):
+        self.assertAlmostEqual(model.symmetry_sum([0.50, 0.30, 0.40, 0.38]), 0.02, delta=1e-12)
+        self.assertAlmostEqual(model.symmetry_sum([0.42, 0.34, 0.40, 0.38]), -0.02, delta=1e-12)
+
+    def test_each_side_of_the_limit_in_both_signs(self):
+        # 2% of a 200 mV reading and 8 mV: 12 mV
+        for swing in (0.2, -0.2):
+            for sign in (1, -1):
+                with self.subTest(swing=swing, sign=sign):
+                    self.assertEqual(model.asymmetric(steps(swing, sign * 0.0115)), 0)
+                    self.assertEqual(model.asymmetric(steps(swing, sign * 0.0125)), 1)
+
+    def test_limit_scales_with_the_reading(self):
+        self.assertEqual(model.asymmetric(steps(0.4, 0.0155)), 0)
+        self.assertEqual(model.asymmetric(steps(0.4, 0.0165)), 1)
+        self.assertEqual(model.asymmetric(steps(0.0, 0.0075)), 0)
+        self.assertEqual(model.asymmetric(steps(0.0, 0.0085)), 1)
+
+    def test_a_clipped_phase_is_flagged_where_the_bands_are_not(self):
+        # phase 0 held 60 mV short of its 250 mV step, phase 1 clear of the floor's band
+        states = [0.36 + 0.19, 0.36 - 0.25, 0.36, 0.36]
+        self.assertEqual(model.over_range(states, 0.016, 0.778, 0.05, 0.12), 0)
+        self.assertEqual(model.asymmetric(states), 1)
+
+    def test_not_a_number_is_flagged(self):
+        self.assertEqual(model.asymmetric([float("nan"), 0.3, 0.36, 0.36]), 1)
+
+    def test_three_states_fail(self):
+        with self.assertRaises(MeasureError):
+            model.asymmetric([0.4, 0.3, 0.36])
+
+
+class Header(unittest.TestCase):
+    def test_parameters_after_the_last_include(self):
+        text = ("* ss_cold ibias=0.9u sample 2\n.param MC_MM_SWITCH=1\n.include models_fet.spice\n"
+                ".include res_high__cap_high.spice\n.option seed=2\n.temp 0\n.param vdd=1.62\n.param ibias=0.9u\n")
+        with tempfile.TemporaryDirectory() as folder:
+            path = os.path.join(folder, "header.spice")
+            with open(path, "w") as handle:
+                handle.write(text)
+            self.assertEqual(model.header_parameters(path), [".param vdd=1.62", ".param ibias=0.9u"])
+
+
+class ClipFlags(unittest.TestCase):
+    BANDS = (0.016, 0.778)
+
+    def test_an_unclipped_part_is_clear(self):
+        flags = model.clip_flags(steps(0.23, 0.002), 0.014, 0.70, self.BANDS)
+        self.assertEqual(flags, {"clipped": 0, "over_range": 0, "asymmetric": 0, "bands_missed": 0,
+                                 "unflagged_clipped": 0})
+
+    def test_a_low_ceiling_caught_by_the_symmetry_test(self):
+        # phase 0 held at the part's own 0.657 V ceiling, under the ceiling's band, phase 1 clear of the floor's
+        flags = model.clip_flags([0.655, 0.10, 0.47, 0.33], 0.014, 0.657, self.BANDS)
+        self.assertEqual(flags, {"clipped": 1, "over_range": 0, "asymmetric": 1, "bands_missed": 1,
+                                 "unflagged_clipped": 0})
+
+    def test_a_clip_that_neither_rule_sees_in_either_phase(self):
+        for states, floor, ceiling in (([0.55, 0.17, 0.36, 0.36], 0.014, 0.552),
+                                       ([0.55, 0.17, 0.36, 0.36], 0.166, 0.70)):
+            with self.subTest(floor=floor, ceiling=ceiling):
+                flags = model.clip_flags(states, floor, ceiling, self.BANDS)
+                self.assertEqual((flags["clipped"], flags["unflagged_clipped"]), (1, 1))
+
+    def test_the_floor_band_catches_a_deep_phase_1(self):
+        flags = model.clip_flags([0.60, 0.03, 0.36, 0.36], 0.014, 0.70, self.BANDS)
+        self.assertEqual((flags["over_range"], flags["unflagged_clipped"]), (1, 0))
+
+    def test_own_levels_swapped_fail(self):
+        with self.assertRaises(MeasureError):
+            model.clip_flags(steps(0.1, 0.0), 0.70, 0.014, self.BANDS)
 
 
 class Error(unittest.TestCase):

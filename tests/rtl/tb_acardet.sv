@@ -18,7 +18,10 @@ module tb_acardet;
     localparam int  NOISE_SEED = 11;
     localparam real FLOOR_BAND = 0.05;   // over range: a state within these of the floor or the ceiling
     localparam real CEILING_BAND = 0.12;
-    localparam int  PLAIN = 0, MISMATCH = 1, NOISY = 2;
+    localparam real SYMMETRY_FRACTION = 0.02;   // or the RF pair's steps unequal by 2% of the reading and 8 mV
+    localparam real SYMMETRY_ALLOWANCE = 0.008;
+    localparam real LOW_CEILING = 0.55;  // a part's own ceiling under the band of the nominal 0.70 V
+    localparam int  PLAIN = 0, MISMATCH = 1, NOISY = 2, LOW = 3;
     localparam int  TIME_LIMIT_NS = 1_000_000 + 2 * (GROUPS * AVERAGES + 3) * 4 * PHASE * CLOCK_NS;
 
     // the noisy copy's parameters
@@ -32,7 +35,7 @@ module tb_acardet;
     logic clk = 1'bx, rst_n = 1'bx, en = 1'bx, clock_on = 1'b0;
     logic pd_n, ready, chop;
     real  rf_vrms = 0.0, vref = VREF;
-    real  out, idd, out_mismatch, idd_mismatch, out_noisy, idd_noisy;
+    real  out, idd, out_mismatch, idd_mismatch, out_noisy, idd_noisy, out_low, idd_low;
 
     acardet_seq seq (.clk(clk), .rst_n(rst_n), .en(en), .pd_n(pd_n), .ready(ready), .chop(chop));
 
@@ -47,6 +50,10 @@ module tb_acardet;
         .GAIN(NOISY_GAIN), .LOADING(NOISY_LOADING), .ALPHA(NOISY_ALPHA), .N_SLOPE(NOISY_N_SLOPE),
         .TEMP_C(NOISY_TEMP_C), .OUT_NOISE(OUT_NOISE), .SEED(NOISE_SEED)
     ) dut_noisy (.pd_n(pd_n), .chop(chop), .rf_vrms(rf_vrms), .vref(vref), .out(out_noisy), .idd(idd_noisy));
+
+    // a fourth copy whose own ceiling lies under the nominal ceiling's band
+    acardet_model #(.OUT_MAX(LOW_CEILING)) dut_low (
+        .pd_n(pd_n), .chop(chop), .rf_vrms(rf_vrms), .vref(vref), .out(out_low), .idd(idd_low));
 
     // clock
     always begin
@@ -90,11 +97,11 @@ module tb_acardet;
     function automatic int unknown_outputs();
         return int'(!known(pd_n)) + int'(!known(ready)) + int'(!known(chop)) + int'(!finite(out))
             + int'(!finite(idd)) + int'(!finite(out_mismatch)) + int'(!finite(idd_mismatch))
-            + int'(!finite(out_noisy)) + int'(!finite(idd_noisy));
+            + int'(!finite(out_noisy)) + int'(!finite(idd_noisy)) + int'(!finite(out_low)) + int'(!finite(idd_low));
     endfunction
 
     // OUT of every copy every 10 ns, 3 ns after the model's step, and unknown outputs from the first reset on
-    real window[WINDOW], window_mismatch[WINDOW], window_noisy[WINDOW];
+    real window[WINDOW], window_mismatch[WINDOW], window_noisy[WINDOW], window_low[WINDOW];
     int  samples = 0;
 
     initial begin
@@ -103,6 +110,7 @@ module tb_acardet;
             window[samples % WINDOW] = out;
             window_mismatch[samples % WINDOW] = out_mismatch;
             window_noisy[samples % WINDOW] = out_noisy;
+            window_low[samples % WINDOW] = out_low;
             samples++;
             if (reset_seen && unknown_outputs() > 0) begin
                 if (unknown_count == 0)
@@ -117,7 +125,8 @@ module tb_acardet;
     function automatic real window_mean(input int copy);
         real sum = 0.0;
         for (int i = 0; i < WINDOW; i++)
-            sum += (copy == NOISY) ? window_noisy[i] : (copy == MISMATCH) ? window_mismatch[i] : window[i];
+            sum += (copy == LOW) ? window_low[i] : (copy == NOISY) ? window_noisy[i]
+                 : (copy == MISMATCH) ? window_mismatch[i] : window[i];
         return sum / WINDOW;
     endfunction
 
@@ -183,7 +192,7 @@ module tb_acardet;
     endtask
 
     // one reading's four states in every copy: the RF pair, then the zero pair, the RF changed at the chop edge
-    real states[3][4];
+    real states[4][4];
 
     task automatic read_states(input real vrms);
         real value, value_mismatch;
@@ -193,6 +202,7 @@ module tb_acardet;
             states[PLAIN][i] = value;
             states[MISMATCH][i] = value_mismatch;
             states[NOISY][i] = window_mean(NOISY);
+            states[LOW][i] = window_mean(LOW);
             if (i == 1) rf_vrms = 0.0;
         end
     endtask
@@ -203,6 +213,11 @@ module tb_acardet;
 
     function automatic bit copy_over_range(input int copy, input real out_min, input real out_max);
         return over_range(states[copy][0], states[copy][1], states[copy][2], states[copy][3], out_min, out_max, FLOOR_BAND, CEILING_BAND);
+    endfunction
+
+    function automatic bit copy_asymmetric(input int copy);
+        return asymmetric(states[copy][0], states[copy][1], states[copy][2], states[copy][3], SYMMETRY_FRACTION,
+                          SYMMETRY_ALLOWANCE);
     endfunction
 
     // power-down checks
@@ -503,6 +518,21 @@ module tb_acardet;
             expect_true(flag == (i > 0) && flag_mismatch == (i > 0),
                 $sformatf("over_range %0d, mismatch copy %0d at %g mVrms", flag, flag_mismatch, range_levels[i] * 1e3));
         end
+        rf_vrms = 0.0;
+        end_case();
+
+        begin_case("symmetry: a part clipping at its own ceiling under the band flagged at 50 mVrms, no copy at 30 mVrms");
+        read_states(30e-3);
+        expect_true(!copy_asymmetric(PLAIN) && !copy_asymmetric(MISMATCH) && !copy_asymmetric(LOW),
+            $sformatf("asymmetric at 30 mVrms: plain %0d, mismatch %0d, low ceiling %0d", copy_asymmetric(PLAIN),
+                copy_asymmetric(MISMATCH), copy_asymmetric(LOW)));
+        read_states(50e-3);
+        $display("  50 mVrms, low ceiling: states %.4f %.4f %.4f %.4f V, reading %.2f mV, sum of steps %.2f mV",
+            states[LOW][0], states[LOW][1], states[LOW][2], states[LOW][3], copy_reading(LOW) * 1e3,
+            symmetry_sum(states[LOW][0], states[LOW][1], states[LOW][2], states[LOW][3]) * 1e3);
+        expect_true(!copy_over_range(LOW, dut.OUT_MIN, dut.OUT_MAX), "the bands flag the low ceiling at 50 mVrms");
+        expect_true(copy_asymmetric(LOW), "the symmetry test misses the low ceiling at 50 mVrms");
+        expect_true(!copy_asymmetric(MISMATCH), "the symmetry test flags the mismatch copy at 50 mVrms");
         rf_vrms = 0.0;
         end_case();
 
