@@ -370,9 +370,12 @@ def bench_chain(table):
     # phase drift, the last half of each reading window against the last half of the window before it
     drift = max(abs(window_mean(time, out, stop - WINDOW_S / 2, stop) - window_mean(time, out, stop - 1.5 * WINDOW_S, stop - WINDOW_S))
                 for _, stop, _ in windows)
+    # the RF pair's steps from the zero pair, equal and opposite in a linear part
+    steps = (found[on + (0,)] - found[zero + (0,)]) + (found[on + (1,)] - found[zero + (1,)])
     return {"gain_v2": conversion_gain(value, vrms), "reading_mv": value * 1e3, "t_wake_us": t_wake * 1e6,
             "t_ready_us": (t_ready - t_en) * 1e6, "settle_margin_us": (t_ready - t_en - t_wake) * 1e6,
-            "out_change_mv": change * 1e3, "phase_drift_pct": drift / abs(change) * 100}
+            "out_change_mv": change * 1e3, "phase_drift_pct": drift / abs(change) * 100,
+            "symmetry_pct": steps / value * 100}
 
 
 def bench_quad_function(table):

@@ -78,6 +78,15 @@ class Chain(Folder):
         self.assertAlmostEqual(figures["t_ready_us"], 12.0, delta=0.01)
         self.assertAlmostEqual(figures["settle_margin_us"], 12.0 - math.log(0.55 / 1.2e-3), delta=0.02)
         self.assertLess(figures["phase_drift_pct"], 0.01)
+        # steps 0.06 and -0.06 V from the zero pair
+        self.assertAlmostEqual(figures["symmetry_pct"], 0.0, delta=0.01)
+
+    def test_symmetry_of_a_short_step_in_either_phase(self):
+        # phase 0 steps by 0.05 V and phase 1 by -0.06 V: sum -10 mV on a 55 mV reading, and the other way
+        figures = self.run_bench("chain", chain_columns(v1a=0.54))
+        self.assertAlmostEqual(figures["symmetry_pct"], -10 / 55 * 100, delta=0.05)
+        figures = self.run_bench("chain", chain_columns(v1b=0.42))
+        self.assertAlmostEqual(figures["symmetry_pct"], 10 / 55 * 100, delta=0.05)
 
     def test_phase_drift(self):
         # phase 1 with RF still moving by 6 mV/us through its reading: the halves 1 us apart differ by 6 mV,
