@@ -529,12 +529,44 @@ def bench_quad_core(table):
         leak = max([leak] + [abs(value) / own * 100 for k, value in enumerate(values) if k != line])
     figures["gain_v2"] = min(figures[f"gain{line}_v2"] for line in alone)
     figures["leak_pct"] = leak
-    together = [key for key in found if all(level != 0 for level in key)]
-    if together:
-        if len(together) != 1 or len(set(together[0])) != 1 or sorted(alone) != [0, 1, 2, 3]:
+    equal = [key for key in found if key[0] != 0 and len(set(key)) == 1]
+    if equal:
+        if len(equal) != 1 or sorted(alone) != [0, 1, 2, 3]:
             raise MeasureError("crosstalk needs each line alone and all four at one level")
-        values = shifts(together[0])
+        values = shifts(equal[0])
         figures["xtalk_pct"] = max(abs(values[k] - alone[k][1][k]) / alone[k][1][k] * 100 for k in range(4))
+    loud = [key for key in found if 0 not in key and len(set(key)) == 2]
+    if loud:
+        figures.update(loud_figures(loud, alone, shifts, found))
+    unknown = [key for key in found if 0 not in key and key not in equal + loud]
+    if unknown:
+        raise MeasureError(f"the lines' levels {unknown[0]} are neither all equal nor one line under the other three")
+    return figures
+
+
+def loud_figures(loud, alone, shifts, found):
+    """The selected line at x under the other three at y: the reading's move; and where the other three also
+    ran alone, the cross term per unit of y / x, the tap's shift with its own line at rest (the leak), and
+    that leak as the isolation from y."""
+    if len(loud) != 1:
+        raise MeasureError(f"{len(loud)} states with the other lines louder, not one")
+    key = loud[0]
+    x, y = sorted(set(key), key=key.count)
+    if key.count(x) != 1:
+        raise MeasureError(f"the lines' levels {key} are not one line under the other three")
+    tap = key.index(x)
+    if tap not in alone or alone[tap][0] != x:
+        raise MeasureError(f"the louder lines need line {tap} alone at {x:g} mVrms")
+    own, with_others = alone[tap][1][tap], shifts(key)[tap]
+    figures = {"loud_tap": tap, "loud_ratio_db": 20 * math.log10(y / x), "xtalk_loud_pct": (with_others - own) / own * 100}
+    rest = tuple(0 if k == tap else y for k in range(4))
+    if rest not in found:
+        return figures
+    leak = shifts(rest)[tap]
+    if leak == 0:
+        raise MeasureError("the other lines leave the tap's shift exactly unchanged, so no isolation can be given")
+    figures.update({"cross_ratio_pct": (with_others - own - leak) / own / (y / x) * 100, "leak_loud_pct": leak / own * 100,
+                    "leak_isolation_db": 20 * math.log10(y / (x * math.sqrt(abs(leak) / own)))})
     return figures
 
 

@@ -12,14 +12,16 @@ STEP = 10e-9
 ZERO = 0.45  # filters and replica at rest
 
 
-def core_columns(states, shift_of, t_state=3.5e-6):
-    """Lines held at each state's levels for t_state; FDETk falls by shift_of(state, k) V from the zero at t = 0."""
+def core_columns(states, shift_of, t_state=3.5e-6, replica_of=lambda state: 0.0):
+    """Lines held at each state's levels for t_state; FREP falls by replica_of(state) and FDETk by shift_of(state, k)
+    more, from the zero at t = 0."""
     time = grid(t_state * len(states), STEP)
     columns = {"time": time}
     rows = [min(int(t // t_state), len(states) - 1) for t in time]
     for k in range(4):
-        columns[f"fdet{k}"] = [ZERO - (shift_of(states[r], k) if i else 0.0) for i, r in enumerate(rows)]
-    columns["frep"] = [ZERO] * len(time)
+        columns[f"fdet{k}"] = [ZERO - (shift_of(states[r], k) + replica_of(states[r]) if i else 0.0)
+                               for i, r in enumerate(rows)]
+    columns["frep"] = [ZERO - (replica_of(states[r]) if i else 0.0) for i, r in enumerate(rows)]
     for k in range(4):
         columns[f"lvl{k}"] = [states[r][k] for r in rows]
     return columns
@@ -97,6 +99,49 @@ class QuadCore(Folder):
             figures = self.core(core_columns(CROSSTALK_STATES, shift_of))
             self.assertAlmostEqual(figures["xtalk_pct"], 0.8, delta=0.01)
             self.assertAlmostEqual(figures["gain_v2"], 7.0, delta=0.01)
+
+    def loud_states(self, tap):
+        rest = tuple(0 if k == tap else 300 for k in range(4))
+        return CROSSTALK_STATES + [tuple(30 if k == tap else 300 for k in range(4)), rest]
+
+    def test_louder_lines_in_either_place(self):
+        # the cross term 2.6% of the own shift at 10 times the level, and the leak -0.4% of it; a drift that
+        # moves FREP and every filter alike changes no figure
+        for tap in (0, 3):
+            def shift_of(state, k, tap=tap):
+                own = gain_shift(state[k])
+                if state[k] == 30 and state.count(300) == 3:
+                    return own * (1 + 0.026 - 0.004)
+                if state[k] == 0 and state.count(300) == 3:
+                    return -0.004 * gain_shift(30)
+                return own
+            figures = self.core(core_columns(self.loud_states(tap), shift_of,
+                                             replica_of=lambda state: 25e-6 if 300 in state else 0.0))
+            self.assertEqual(figures["loud_tap"], tap)
+            self.assertAlmostEqual(figures["loud_ratio_db"], 20.0, delta=1e-6)
+            self.assertAlmostEqual(figures["xtalk_loud_pct"], 2.2, delta=0.01)
+            self.assertAlmostEqual(figures["cross_ratio_pct"], 0.26, delta=0.001)
+            self.assertAlmostEqual(figures["leak_loud_pct"], -0.4, delta=0.001)
+            self.assertAlmostEqual(figures["leak_isolation_db"], 43.98, delta=0.01)
+            self.assertAlmostEqual(figures["xtalk_pct"], 0.0, delta=1e-6)
+
+    def test_louder_lines_without_the_rest_state_give_the_move_alone(self):
+        def shift_of(state, k):
+            return gain_shift(state[k]) * (1.031 if state[k] == 30 and state.count(300) == 3 else 1)
+        figures = self.core(core_columns(self.loud_states(1)[:-1], shift_of))
+        self.assertAlmostEqual(figures["xtalk_loud_pct"], 3.1, delta=0.01)
+        self.assertNotIn("leak_loud_pct", figures)
+        self.assertNotIn("cross_ratio_pct", figures)
+
+    def test_louder_lines_without_the_tap_alone_fail(self):
+        states = [state for state in self.loud_states(1) if state != (0, 30, 0, 0)]
+        with self.assertRaises(measure.MeasureError):
+            self.core(core_columns(states, lambda s, k: gain_shift(s[k])))
+
+    def test_two_lines_under_two_fail(self):
+        states = CROSSTALK_STATES + [(30, 30, 300, 300)]
+        with self.assertRaises(measure.MeasureError):
+            self.core(core_columns(states, lambda s, k: gain_shift(s[k])))
 
     def test_a_reversed_shift_fails(self):
         with self.assertRaises(measure.MeasureError):
