@@ -58,6 +58,8 @@ crossings: rtl layout
 	$(SIGNOFF) sim signoff/crossings/acardet_core_crossings.toml core --corner $(CROSSINGS) --out $(BUILD)/crossings/core
 	$(SIGNOFF) sim signoff/crossings/acardet_crossings.toml chain stability headroom current insertion \
 		--corner $(CROSSINGS) --out $(BUILD)/crossings/macro
+	$(SIGNOFF) sim signoff/crossings/acardet_quad_crossings.toml quad_il quad_current quad_selector quad_gain \
+		--corner $(CROSSINGS) --out $(BUILD)/crossings/quad
 
 # Each block is drawn in a working folder of its own, which starts empty so that no old cell is drawn
 # over and blocks can be drawn side by side.
