@@ -353,3 +353,43 @@ documents alone.
      - low
      - Text corrected in doc/design.md (Four-tap mode, Selector).
      - row quad_selector_leak (five open switches on a side, at most 1 nA).
+   * - F1
+     - The over-range bands sit at each corner's nominal floor and ceiling. With the bias 10% low, a part
+       whose own ceiling lies under the ceiling's band can clip in phase 0 while phase 1 is still clear of
+       the floor's band, so a level between its clip and the floor's band reads low with no flag.
+     - high
+     - A symmetry test beside the bands: a reading is flagged when |(V1a - V0a) + (V1b - V0b)| exceeds 2%
+       of the reading plus 8 mV. The fraction is about 17 times the transistors' largest asymmetry at
+       30 mVrms over the corners (0.12% at ss_cold on the chain bench), and the 8 mV about 4 sigma of the
+       sum's noise in one reading. benches/tester.svh holds it for the model's tester and the rtl bench,
+       and benches/model.py applies it to the transistors' states (doc/datasheet.md, Clipping).
+     - `make clip`, bench clip_low_bias and row clip_flagged_low_bias (signoff/clip/acardet_clip.toml,
+       outside CI): the 30 headroom samples at ss_cold with the bias 0.9 uA at 55 mVrms. Sample 23, own
+       ceiling 0.657 V, clips with the bands clear, its sum is -21% of its reading and the test flags it;
+       no clipped part is left unflagged (2026-12-25). The rtl bench's case "symmetry", the cases of
+       tests/cases/rtl/tester_functions.sv, and tests/test_model_bench.py (Symmetry, ClipFlags).
+   * - F2
+     - Crosstalk was judged with every line at the selected line's 30 mVrms, while a neighbour louder than
+       the selected line is the usual case. The coherent cross term grows with the level ratio, and the
+       shared replica's leak with its square.
+     - medium
+     - quad_xtalk adds line 1 at 30 mVrms under the other three at 300 mVrms (20 dB), and prints the
+       reading's move. The datasheet states the coupling as isolation figures, the cross term per unit of
+       the level ratio and the leak as the line level it reads like, with the rule that the other lines'
+       RF stays fixed over a tap's RF and zero pairs. No row, since no limit is set for louder
+       neighbours. Shielding the replica's DET node is left to the drawn quad.
+     - quad_xtalk at tt (xtalk_loud_pct), and with the rest state (--at t_rest=4.2u) for cross_ratio_pct,
+       leak_loud_pct, leak_isolation_db and replica_loud_uv (doc/verification.md, Four-tap mode,
+       2026-12-25); tests/test_quad_measure.py (QuadCore). The drawn quad is not yet drawn.
+   * - F3
+     - quad_select compared each tap with single-tap readings typed into benches/measure.py from a
+       squarelaw run of another configuration, so the row's meaning would drift with any change of the
+       amplifier or the mirror and no check would fail.
+     - medium
+     - The reference is the square law fitted to the four taps of the same run, k Vrms^2 with log k the
+       mean of log(R / Vrms^2), each tap within 5% of it. The four levels must differ, so a swapped decode
+       still misses the fit by far. The new definition is in doc/design.md (Four-tap mode, Benches and
+       rows).
+     - row quad_select at tt, 2.53% (2026-12-25); the planted decoder fault
+       tests/faults/selector_taps_swapped.patch, run by hand on a scratch copy at tt: 3426%; the cases of
+       tests/test_quad_measure.py (QuadSelect).

@@ -73,7 +73,9 @@ its current from VDD through the macro. The tester turns the source off with EN.
 5. The reading is R = (V1a - V1b)/2 - (V0a - V0b)/2, positive for RF, and the line voltage follows as
    Vrms = sqrt(R / (10 G)), with G the conversion gain of the part at its temperature.
 6. The reading is over range when any of V1a, V1b, V0a and V0b lies within 0.05 V above the floor or
-   within 0.12 V under the ceiling of the loaded amplifier (table under Clipping). An over-range reading is
+   within 0.12 V under the ceiling of the loaded amplifier (table under Clipping), or when the RF pair's
+   two steps from the zero pair differ, that is when |(V1a - V0a) + (V1b - V0b)| exceeds 2% of |R| plus
+   8 mV (the symmetry test, under Clipping). Both tests apply to every reading. An over-range reading is
    not square-law and gives no level. The RF must then be attenuated before the tap. The reading after an
    over-range one is discarded as well, because the filters may still be recovering in its zero pair (the
    model read V0a 0.28 V high after 1 Vrms, rtl bench).
@@ -222,6 +224,39 @@ At 100 mVrms the transistors' states (phase 0, phase 1 with RF) are 0.800 and 0.
 follows the transistors' clipped reading within 0.06%. The real-number model's tester applies the
 same rule.
 
+The bands sit at each corner's nominal floor and ceiling, while a part's own ceiling follows its
+mismatch and its bias. With the bias 10% low, a part whose own ceiling lies under the ceiling's band can
+clip in phase 0 while phase 1 is still clear of the floor's band, and its reading is then low with no
+state in a band. The symmetry test flags it without any clip level. In a linear part the RF moves OUT up
+in phase 0 and down in phase 1 by the same step, so S = (V1a - V0a) + (V1b - V0b) is zero whatever the
+part's offset and mismatch, and a phase that clips makes S as large as the step it lost and the reading
+low by half of it. The test flags a reading when |S| exceeds 2% of |R| plus 8 mV, so a reading that
+passes both tests is low by at most 1% of itself plus 4 mV.
+
+The fraction is sized from the transistors at 30 mVrms. On the chain bench, which follows this procedure
+with the RF changed at a CHOP edge, S is -0.011%, -0.119% and +0.037% of the reading at tt, ss_cold and
+ff_hot (chain, core extracted, 2026-12-25), so 2% leaves about 17 times the worst corner. The 8 mV covers
+the reading noise: S weighs the four windows by +-1 where the reading weighs them by +-1/2, so its
+sigma is twice a reading's, 1.9 mV at ff_hot, and 8 mV is about 4 sigma, so noise alone flags fewer than
+one reading in 10 000.
+
+`make clip` runs the case that the bands miss: the 30 headroom samples of row output_headroom_low_bias
+(ss_cold, 0.9 uA) at 55 mVrms, each against its own floor and ceiling from the headroom deck on the same
+part (bench clip_low_bias, core extracted, 2026-12-25). Two parts have their own ceiling under the band
+at 0.658 V. Sample 23 clips in phase 0 at 55 mVrms with phase 1 0.04 V clear of the floor's band: the
+bands pass it, its reading is about 10% under the other parts', and the symmetry test flags it. Sample 2
+has the lowest ceiling, but its zero level in phase 1 is low as well, so the floor's band is reached
+before its ceiling and no level lies between the two: at 55 mVrms it is still linear.
+
+| part | own ceiling | V1a, V1b | V0a, V0b | reading | S, in % of the reading | bands | symmetry test |
+|---|---|---|---|---|---|---|---|
+| sample 23 | 0.657 V | 0.655, 0.105 V | 0.472, 0.332 V | 205.0 mV | -21.0% | clear | flagged |
+| sample 2, the lowest ceiling | 0.646 V | 0.576, 0.101 V | 0.350, 0.327 V | 225.7 mV | +0.01% | clear | clear |
+| the other 28 | 0.659 to 0.797 V | | | 220.8 to 228.0 mV | -0.79 to +2.27% | one flagged (sample 19, V1a 0.695 V) | clear |
+
+No part has a state within 5 mV of its own clip level unflagged (row clip_flagged_low_bias, 0 of 30).
+Before the test, sample 23 would have given a level about 5% low with no flag.
+
 ## Four-tap mode (acardet_quad)
 
 acardet_quad reads any of four RF lines through one amplifier. Each line has its own tap and detector,
@@ -250,8 +285,10 @@ Tester procedure for each tap:
    that is high right after the write belongs to the old tap.
 3. Read the tap as acardet is read (steps 3 to 7 of the Tester procedure), with the tap's own zero pair:
    each detector has its own mismatch to the shared replica, so a zero reading serves its own tap
-   alone. The averaging counts, the over-range rule and its bands, and the rule for when the RF may change
-   are acardet's.
+   alone. The averaging counts, the over-range rule with its bands and its symmetry test, and the rule for
+   when the RF may change are acardet's.
+4. Hold the RF of the other three lines fixed over each reading's RF pair and zero pair, so that the zero
+   pair cancels their leak into the tap (isolation between the lines, below).
 
 Loading budget and characteristics (schematic with the quad's estimated wire loads; `signoff run` of
 signoff/acardet_quad.toml at commit 778ebe9, 2026-12-25; at 2.4 GHz, corners as under Characteristics):
@@ -263,12 +300,13 @@ signoff/acardet_quad.toml at commit 778ebe9, 2026-12-25; at 2.4 GHz, corners as 
 | conversion gain of a tap, the filter's loaded shift over Vrms^2 at 30 mVrms (line 1) | 7.72 | 8.41 | 6.54 V^-1 | at least 5 | quad_gain |
 | leak of one line at 30 mVrms into another tap's filter, in % of its own tap's shift | 0.0045 | 0.0036 | 0.0056 % | at most 1 | quad_gain |
 | crosstalk: the other three lines at 30 mVrms in phase move a tap's shift, in % of its own | 0.44 % | | | at most 1 | quad_xtalk |
+| crosstalk: line 1 at 30 mVrms, the other three at 300 mVrms in phase, tap 1's shift moved, in % of its own | +3.09 % | | | | quad_xtalk |
 | whole macro and sequencer: reading over Vrms^2, 30 mVrms on RF2, SEL written in the settle count | 7.69 V^-1 | | | at least 5 | quad_function |
 | settle margin, READY after OUT has settled, SEL written 2 us after EN | 8.88 us | | | at least 0 | quad_function |
 | tap change: OUT's distance from its final level when READY rises again, in % of the reading's change | 0.002 % | | | at most 2 | quad_function |
 | tap change: SEL written to READY's rising edge at 50 MHz | 3.64 us | | | | quad_function |
 | readings of taps 0 to 3 with 5, 10, 20 and 30 mVrms on lines 0 to 3 at once, SEL stepped 0 to 3 | 2.054, 8.079, 31.74, 70.46 mV | | | | quad_select |
-| the worst of those against the single tap's reading at the same level | 2.72 % | | | at most 5 | quad_select |
+| the worst of those against k Vrms^2 fitted to the four taps (k / 10 = 8.01 V^-1) | 2.53 % | | | at most 5 | quad_select |
 | four-tap model against the transistors, the worst tap | 1.37 % | | | at most 5 | quad_select |
 | supply current, active | 97.4 uA | | | at most 150 | quad_current |
 | supply current, powered down | 0.5 | 0.3 | 46.4 nA | at most 1 uA | quad_current |
@@ -277,12 +315,32 @@ signoff/acardet_quad.toml at commit 778ebe9, 2026-12-25; at 2.4 GHz, corners as 
 | selector: break-before-make, the shortest of six edges | 4.79 | 6.80 | 3.80 ns | at least 1 | quad_selector |
 
 These rows are the project's own, in signoff/acardet_quad.toml, and a blank means the row runs at tt
-alone, for the reason given there. The single tap's readings against which quad_select compares are
-those of the squarelaw bench at tt (core extracted, clean-clone CI run of 2026-12-24 at commit 568102a):
-1.9999, 7.963, 31.36 and 68.89 mV. The taps of the quad read 1.2 to 2.7% above them. The quad is a schematic
-with estimated loads and the single tap is extracted, and the difference has not been split into its
-causes. The quad's filter gain is the drawn core's within 0.5% at each corner (quad_gain against the
-gain of the drawn core alone under Characteristics).
+alone, for the reason given there. quad_select compares each tap with the square law fitted to the four
+taps of its own run, k Vrms^2 (doc/design.md, Four-tap mode), and its figure here is that of `signoff sim`
+of quad_select at tt on 2026-12-25, whose readings equal those of the run above to the last digit. The
+taps lie 2.53, 0.82, 0.97 and 2.31% from the fit, the 5 and 30 mVrms taps on opposite sides, as the
+detector's I0 compression bends the law. Against the single tap's squarelaw readings at tt (core
+extracted, clean-clone CI run of 2026-12-24 at commit 568102a: 1.9999, 7.963, 31.36 and 68.89 mV), the
+taps of the quad read 1.2 to 2.7% higher. The quad is a schematic with estimated loads and the single tap
+is extracted, and the difference has not been split into its causes. The quad's filter gain is the drawn
+core's within 0.5% at each corner (quad_gain against the gain of the drawn core alone under
+Characteristics).
+
+Isolation between the lines (quad_xtalk at tt, schematic with the estimated coupling, 2026-12-25):
+
+| figure | value | what it gives |
+|---|---|---|
+| cross term, per unit of the ratio of the other lines' level to the selected line's | 0.35 % of the tap's own shift | +3.5% of the reading with the others 20 dB above it, in proportion to the ratio |
+| leak: the tap's shift with its own line at rest and the other three at 300 mVrms | -0.40 % of its own shift at 30 mVrms | as large as the shift of a line at 1.9 mVrms, of the opposite sign: an isolation of 44.0 dB from the neighbours' level, the leak growing with the square of that level |
+
+The cross term is the coherent product of the tap's own RF and the RF coupled to its DET node from the
+other lines, so it follows the level ratio, and the figure is for lines in phase, the worst case. The leak
+comes from the replica and the tap rectifying the neighbours' coupled RF. It does not depend on the tap's
+own RF, so the tap's zero pair cancels it as long as the other lines' RF stays fixed over the tap's RF pair
+and zero pair. The tester must therefore hold the other lines' RF fixed through each reading, and the
+reading then carries the cross term alone. The two figures come from a run of quad_xtalk with a state of
+the other lines alone added (`--at t_rest=4.2u`), and the move of +3.09% from the bench as CI runs it.
+They are estimates until the quad is drawn.
 
 A tap change costs the amplifier's settling and the loading step of the newly selected filter, not a
 wake-up, because all four detectors are biased while the macro is active: 180 cycles from the last

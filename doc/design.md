@@ -565,6 +565,27 @@ part can then clip at its own ceiling below the band. In overload phase 1 also c
 band catches it. benches/tester.svh holds the rule for the model's tester and the rtl bench, and
 benches/model.py applies it to the transistors' states.
 
+A part whose own ceiling lies under the band can clip in phase 0 while phase 1 is still clear of the
+floor's band, and the bands alone then leave a low reading unflagged. The symmetry test needs no clip
+level: with S = (V1a - V0a) + (V1b - V0b), which a linear part holds at zero, a reading is flagged when
+|S| > 0.02 |R| + 8 mV. A phase that loses a step d gives |S| = d and a reading low by d/2, so an
+unflagged reading is low by at most 1% of R plus 4 mV. The fraction is about 17 times the transistors'
+largest |S| at 30 mVrms over the corners (0.12% of the reading at ss_cold on the chain bench), and the
+allowance about 4 sigma of S's noise in one reading (twice the reading's sigma, 1.9 mV at ff_hot).
+benches/tester.svh holds the test beside the bands (symmetry_sum, asymmetric), the model's tester prints
+its flag, and benches/model.py prints S and the flag for the transistors' states.
+
+The clip configuration also holds the case that the bands miss. Bench clip_low_bias (`python3
+benches/model.py --clip 55`) runs, on each of the 30 headroom samples of row output_headroom_low_bias
+(ss_cold, 0.9 uA), the model's reference deck at 55 mVrms and the headroom deck on the same part, which
+gives the part's own floor and ceiling. A part is clipped when V1a lies within 5 mV of its own ceiling
+or V1b within 5 mV of its own floor, and the row clip_flagged_low_bias holds the count of clipped parts
+that neither the bands, set at the datasheet's levels of the corner, nor the symmetry test flags at 0.
+The bench prints the bands' flag and the test's flag apart, so the parts that the bands alone miss show
+as well. 55 mVrms lies between the clip of the parts with the lowest room in phase 0 and the floor's band
+of most parts. The headroom deck and the reference deck draw the same mismatch for a sample, since both
+place the bench's bias devices ahead of the macro: each part's zero levels agree in the two to under 1 mV.
+
 `make clip` runs the model bench at 100 mVrms (signoff/clip/acardet_clip.toml, outside CI), where the
 amplifier clips at both ends. The reading there is set by the clip levels, and comparing the model's
 clamp with the transistors' checks the model's clipping. The bench prints the transistors' four states
@@ -578,7 +599,8 @@ sequencer alone in three copies with unequal counts. tests/rtl/tb_acardet.sv joi
 default counts to the real-number model at its default parameters, with a 50 MHz clock, and reads OUT as
 the tester does, as the mean of the last 1 us of each phase. A second copy of the model with 15 mV of
 offset and 4 mV of detector-replica mismatch shares the sequencer, so that the zero subtraction has
-something to remove, and a third copy carries reading noise at OUT (OUT_NOISE, seed 11). The reading and
+something to remove, a third copy carries reading noise at OUT (OUT_NOISE, seed 11), and a fourth has its
+own ceiling under the band of the others' for the symmetry test. The reading and
 the over-range rule come from benches/tester.svh, which the model's tester includes as well. The expected
 reading is written from the diode law, n Vt times the logarithm of the
 mean of exp(v/(n Vt)) over a sampled RF cycle, and not from the model's I0 series, so a slip in either
@@ -598,6 +620,7 @@ whole. A bench that does not reach its end prints no count, and the rtl bench th
 | reset in a phase | every output is 0 within 1 ns, OUT decays through the load, and the count restarts on release |
 | averaged reading at 5 mVrms with reading noise | a third copy has white noise at OUT, set so that one reading's sigma is 0.6 times the noiseless reading at 5 mVrms; each of 4 averages of 80 readings (each reading its own RF and zero pair) is within 1 dB (10 log10) of the noiseless reading, the plain copy reads within 2% of it every time, and the sample sigma of the 320 readings is within 15% of 0.6 times it, so a factor of 2 in the noise's scaling shows |
 | over range | with each copy's own clip levels, a band of 0.05 V above the floor and 0.12 V under the ceiling (benches/tester.svh), the readings at 30 mVrms are not flagged in the plain or the mismatch copy, and those at 100 mVrms and 1 Vrms are flagged in both |
+| symmetry | a fourth copy has its own ceiling at 0.55 V, under the band of the plain copy's 0.70 V; at 30 mVrms no copy is flagged by the symmetry test (2% of the reading and 8 mV), and at 50 mVrms the fourth copy, held at its ceiling in phase 0 with phase 1 clear of the floor's band, is flagged by the symmetry test and not by the bands, while the mismatch copy is not flagged |
 | ready never high with pd_n low | over the whole run, looked at 1 ps after every change of either |
 
 ## Sequencer flow (flow/)
@@ -776,16 +799,23 @@ the four taps against the transistors.
 | quad_function (benches/quad_function.sp) | the whole macro with its sequencer in Icarus through d_cosim (benches/quad_seq_harness.inc), a 50 MHz clock, 30 mVrms on RF2 alone, SEL written 2 at 2 us after EN (inside the settle count), RF2 on at the CHOP edge after tap 2's zero pair, SEL written 3 at the edge after its RF pair | tt | quad_function_tt, quad_settle_margin, quad_switch |
 | quad_select (benches/model.py --quad) | the macro with CHOP and SEL from the bench (benches/quad_select.sp), 2 us phases, 5, 10, 20 and 30 mVrms on lines 0 to 3 at once, SEL stepped 0 to 3, and a run with the lines at rest for the zero readings; then the model's block decks and its tester on the same schedule | tt | quad_select, quad_model |
 | quad_gain (benches/quad_gain.sp) | the quad core with every filter loaded by a switch and R1 as the selected one is, line 1 alone at 30 mVrms | all | quad_gain, quad_leak |
-| quad_xtalk (benches/quad_xtalk.sp) | the same core bench, each line alone at 30 mVrms and then all four in phase | tt | quad_crosstalk |
+| quad_xtalk (benches/quad_xtalk.sp) | the same core bench, each line alone at 30 mVrms, all four in phase, then line 1 at 30 mVrms under the other three at 300 mVrms (and the other three alone, with `--at t_rest=4.2u`, outside CI) | tt | quad_crosstalk |
 | quad_il (benches/quad_il.sp) | an ngspice .sp run on each line in turn, 50 Ohm ports, the other lines terminated, active and powered down, 1.5 to 3.0 GHz | all | quad_il_active, quad_il_powerdown |
 | quad_current (benches/quad_current.sp) | supply current, active and powered down | all | quad_idd_active (tt), quad_idd_powerdown |
 | quad_selector (benches/selector.sp) | the selector alone | all | quad_selector_ron, _leak, _bbm, _decode |
 | quad_rtl (benches/rtl.py quad) | tests/rtl/tb_acardet_quad_seq.sv and tests/rtl/tb_acardet_quad.sv in Icarus | none | quad_logic_bench, quad_logic_reset |
 
-quad_select compares each tap's reading with the single tap's reading at its line's level (the
-squarelaw bench at tt, core extracted, in benches/measure.py), so a decoder that reads the wrong line
-misses it by a factor of 4 or more, and taps closed together average their filters. Its levels are four
-different values at once, so every code must find its own line.
+quad_select compares each tap's reading with a square law fitted to the four taps of the same run. The
+fit is k Vrms^2 with log k the mean of log(R / Vrms^2) over the taps, each Vrms the level of the tap's
+own line, and select_err_pct is the largest |R / (k Vrms^2) - 1| in %. The bench also prints k over the
+nominal gain of 10 (select_fit_v2) and each tap's distance. The levels must be four different values,
+so every code must find its own line: a decoder that reads the wrong line misses the fit by a factor of
+4 or more, and taps closed together average their filters. The reference moves with the run, so a change
+of the amplifier or the mirror changes no meaning of the row, and quad_gain holds the gain itself at
+every corner. Until 2026-12-25 the reference was the single tap's readings at tt typed into
+benches/measure.py from a squarelaw run of another configuration. The four levels span 5 to 30 mVrms,
+where the single tap's square-law error is 0.12 dB, so a tap that reads its own line lies within about
+3% of the fit.
 
 Crosstalk is judged on the core bench, not on quad_select as the plan had it (review Q1). The mux works at
 DC after the filters, so the only crosstalk path at RF is the coupling from a line to the other DET nodes
@@ -797,6 +827,19 @@ meant to catch, fail quad_select, and the planted decoder fault shows it. A macr
 lines in phase and a reference run for each tap would add two macro transients (about 17 core-minutes
 at tt on the machine of 2026-12-24 with the selector's first design, about 7 on that of 2026-12-25 with
 the present one) for a figure that the core bench gives in 1.4 (Solver settings and run time, below).
+
+A neighbour louder than the selected line is the usual case in a radio, so quad_xtalk also holds line 1
+at 30 mVrms under the other three at 300 mVrms in phase, and prints the move of tap 1's shift
+(xtalk_loud_pct). Line 1 sits between two lines and beside the replica, so it couples to the most DET
+nodes. The move has two parts. The cross term, the product of the tap's own RF and the coupled RF, grows
+with the level ratio y / x and is printed per unit of it (cross_ratio_pct). The leak, the tap's shift
+with its own line at rest, comes from the replica and the tap rectifying the coupled RF, grows with y^2,
+and is printed in % of the tap's own shift at x (leak_loud_pct) and as the isolation 20 log10(y / v),
+with v the line level whose own shift is as large (leak_isolation_db). The leak needs a state with the
+other three alone, and line 1's 7 mV step into it needs 3.2 us to settle within 2% of the leak, so that
+state runs only with `--at t_rest=4.2u`. The zero pair cancels the leak when the other lines' RF is the
+same in both pairs, which the datasheet makes a rule of the procedure. No row holds these figures, since
+the project sets no limit for louder neighbours.
 
 The rows at tt alone give their reasons in the configuration: the whole macro with its sequencer is one
 long transient, the decode is logic, and the crosstalk's capacitances are estimates that no corner
@@ -831,6 +874,11 @@ first design, on the same machine the same day:
 | quad_current | 4 to 5 s | | 3 corners |
 | quad_il | 1 to 2 s | | 3 corners |
 | quad_rtl | 4 s | | 1, and 1 more for the sequencer fault |
+
+The loud state added to quad_xtalk on 2026-12-25 costs about 0.6 core-minute at tt (2.5 against 2.0
+core-minutes, both measured at once on a machine busier than the one of this table): a microsecond at
+300 mVrms takes the detectors' Newton iterations about 2.5 times as long as one at 30 mVrms, so the loud
+state is 2.5 us and the rest state stays out of CI.
 
 The whole run took 18.4 core-minutes (user and system time) and 10.0 minutes, of which 6.7 minutes the
 spec stage, which quad_function sets, and 3.4 the faults, which the decoder fault's quad_select sets.

@@ -216,3 +216,22 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   them the gates that open, moved sooner.
 - Fix: P0 and P1 keep their estimated load, and the PB inverters' NMOS is 0.4 um long, so the gates
   that close rise a little later: 4.79, 6.80 and 3.80 ns.
+
+## Over-range rule: a low ceiling left a clipped reading unflagged (review F1)
+- Failed: at ss_cold with the bias 10% low, mismatch sample 23 (own ceiling 0.657 V, under the ceiling's
+  band at 0.658 V) clipped in phase 0 at 55 mVrms while phase 1 stayed 0.04 V clear of the floor's band.
+  Its reading was about 10% under the other parts' with no state in a band (bench clip_low_bias,
+  2026-12-25).
+- Cause: the bands sit at each corner's nominal floor and ceiling, and a part's own ceiling follows its
+  mismatch and its bias.
+- Fix: the symmetry test beside the bands flags a reading whose two RF steps from the zero pair differ by
+  more than 2% of the reading and 8 mV. Sample 23 gave -21%, and no clipped part of the 30 is left
+  unflagged (row clip_flagged_low_bias).
+
+## Model bench: the bias of a row's parameter not applied
+- Failed: the first run of clip_low_bias, whose row sets the bias to 0.9 uA, simulated its decks at
+  1 uA (the bench's bias source carried -1e-06 A in the operating point, 2026-12-25).
+- Cause: benches/model.py included benches/bench_env.inc after signoff's header, and the include's own
+  `.param ibias=1u` overrode the header's `.param ibias=0.9u`.
+- Fix: benches/model.py repeats the header's parameters after its includes, as signoff does for a plain
+  deck.

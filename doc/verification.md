@@ -242,6 +242,33 @@ phases with the RF and 0.360 V in both without it, clear of the over-range bands
 At that level the reading is set by the clip levels, so this compares the model's clamp with the
 transistors'. The 72-unit second stage read 353.0, 343.1 and 347.9 mV there (commit 34b5128).
 
+## Symmetry test
+
+The chain bench at the three corners (`signoff sim signoff/acardet.toml chain --corner tt,ss_cold,ff_hot`,
+core extracted, chopper and amplifier schematic, 2026-12-25) gave the states of the tester's procedure at
+30 mVrms, from which the symmetry test's fraction is sized. The gains, wake-up times and phase drifts are
+those of the datasheet to the third digit.
+
+| | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| V1a, V1b | 0.42896, 0.29099 V | 0.43526, 0.28527 V | 0.41856, 0.30190 V |
+| V0a, V0b | 0.35998, 0.35997 V | 0.36034, 0.36027 V | 0.36022, 0.36022 V |
+| reading | 68.98 mV | 74.96 mV | 58.33 mV |
+| S = (V1a - V0a) + (V1b - V0b), symmetry_pct | -0.011% | -0.119% | +0.037% |
+
+The run took 3.2 minutes on 3 cores, 9.3 core-minutes.
+
+`make clip`, the second command (`signoff sim signoff/clip/acardet_clip.toml clip_low_bias`, run with -j 3,
+core extracted, 2026-12-25), gave row clip_flagged_low_bias 0 of 30 samples, with the figures of the
+datasheet (Clipping). It took 13.0 minutes and 39.2 core-minutes, 1.3 core-minutes a sample. The zero
+levels of each part from the headroom deck and from the reference deck agree within 1.1 mV, so both draw
+the same part.
+
+The rtl bench (`python3 benches/rtl.py`, 2026-12-25) passed every case, with the new case "symmetry": at
+50 mVrms the copy with its own ceiling at 0.55 V read states of 0.5500, 0.1456, 0.3600 and 0.3600 V, a
+reading of 202.2 mV and a sum of -24.4 mV, flagged by the test and not by the bands. The fourth copy
+and the case take the bench from 26.7 to 38.9 s of CPU.
+
 ## Reading noise
 
 Bench noise of the CI run at commit 95d8990 (core extracted, 2026-12-24), one reading's sigma at OUT
@@ -361,8 +388,52 @@ to 4.788, 6.795 and 3.795 ns.
 | quad_selector_bbm | 4.788, 6.795, 3.795 ns | at least 1 | tt, ss_cold, ff_hot |
 | quad_selector_decode | 0, 0, 0 | 0 | tt, ss_cold, ff_hot |
 
+quad_select's figure changed meaning on 2026-12-25: each tap against the square law fitted to the four
+taps of its own run (doc/design.md, Four-tap mode, Benches and rows). `signoff sim signoff/acardet_quad.toml
+quad_select --corner tt` on this branch (schematic, 2026-12-25) read the taps at 2.0542, 8.0793, 31.743 and
+70.460 mV, the same as above, with the fit at k / 10 = 8.014 V^-1 and the taps 2.53, 0.82, 0.97 and 2.31%
+from it: quad_select 2.53% (2.715% against the single tap's readings before). quad_model was 1.369% again.
+The run took 4.6 minutes and 6.2 core-minutes. The planted decoder fault, applied by hand to a scratch copy
+of the branch and run the same way, read tap 0 at 70.437 mV and tap 3 at 2.038 mV, 3426% and 97.2% from
+their fit (k / 10 = 7.990 V^-1), so quad_select fails by far, as it did against the single tap's readings.
+
 The planted decoder fault (tests/faults/selector_taps_swapped.patch) read tap 0 at 70.44 mV and tap 3 at
-2.04 mV, select_err_pct 3422%. The planted sequencer fault (tests/faults/quad_seq_ready_not_gated.patch)
+2.04 mV, select_err_pct 3422% against the single tap's readings. The planted sequencer fault (tests/faults/quad_seq_ready_not_gated.patch)
 gave 10 failures, 6 in tb_acardet_quad_seq and 4 in tb_acardet_quad. Not run for the quad: mismatch
-samples, the crossings of the operating range, a drawn or extracted quad, and quad_function, quad_select
-and quad_xtalk at ss_cold and ff_hot.
+samples, a drawn or extracted quad, and quad_function, quad_select and quad_xtalk at ss_cold and ff_hot.
+
+### Louder neighbours
+
+quad_xtalk with line 1 at 30 mVrms under the other three at 300 mVrms in phase (`signoff sim
+signoff/acardet_quad.toml quad_xtalk --corner tt`, schematic with the estimated coupling, 2026-12-25) gave
+xtalk_loud_pct +3.09%, with quad_crosstalk, the gains and the leak of line 1 unchanged to the fourth
+digit. The same bench with the other three alone added (`--at t_rest=4.2u`) gave the cross term 0.349% of
+tap 1's shift per unit of the level ratio, the leak -0.398% of its shift at 30 mVrms, and an isolation of
+44.0 dB. An earlier cut of the deck with 1 us more for the loud state and 0.3 us more for the rest state
+gave +3.10%, 0.350%, -0.398% and 44.0 dB, so both states had settled.
+
+The bench as CI runs it took 2.5 core-minutes, against 2.0 for the deck before the loud state, both
+measured at once beside the planted decoder fault's run on this machine (the design notes' 1.4 is of a
+quieter machine): the loud state adds about 0.6 core-minute to CI, since the detectors' Newton iterations
+at 300 mVrms make a microsecond of it about 2.5 times as dear as one at 30 mVrms. The run with the rest
+state took 3.8 core-minutes and is not in CI.
+
+### Crossings of the four-tap mode
+
+The quad's short benches at the six crossings of signoff/crossings/corners.toml (`make crossings`, third
+command, configuration signoff/crossings/acardet_quad_crossings.toml, schematic with the quad's
+estimated loads, 2026-12-25, run with -j 2: 1.8 minutes and 3.5 core-minutes). Every row held at every
+crossing. quad_idd_active, a row at tt, is given at each for the record.
+
+| corner | quad_gain | quad_leak | IL active, powered down (worst line) | idd active, powered down | Ron | open-switch leakage | dead time | decode errors |
+|---|---|---|---|---|---|---|---|---|
+| ss_cold_hv | 8.40 V^-1 | 0.0036% | 0.0125, 0.0074 dB | 97.8 uA, 0.4 nA | 1.12 kOhm | 2.0 pA | 4.59 ns | 0 |
+| ff_hot_lv | 6.53 V^-1 | 0.0056% | 0.0109, 0.0071 dB | 93.7 uA, 41.8 nA | 1.63 kOhm | 4.7 pA | 5.02 ns | 0 |
+| ss_cold_low_rc | 7.93 V^-1 | 0.0057% | 0.0127, 0.0077 dB | 95.0 uA, 0.3 nA | 2.23 kOhm | 2.0 pA | 6.71 ns | 0 |
+| ff_hot_high_rc | 6.94 V^-1 | 0.0036% | 0.0107, 0.0068 dB | 95.8 uA, 46.3 nA | 1.02 kOhm | 4.7 pA | 3.84 ns | 0 |
+| tt_low_rc | 7.47 V^-1 | 0.0057% | 0.0120, 0.0073 dB | 97.5 uA, 0.5 nA | 1.28 kOhm | 2.0 pA | 4.76 ns | 0 |
+| tt_high_rc | 7.92 V^-1 | 0.0036% | 0.0119, 0.0071 dB | 97.3 uA, 0.5 nA | 1.28 kOhm | 2.0 pA | 4.82 ns | 0 |
+
+The least gain is at fast and hot with the low supply (6.53 V^-1), as for the single tap, and the largest
+Ron at slow and cold with the low supply (2.23 kOhm against 3). The limits are those of the rows
+(doc/datasheet.md, Four-tap mode).
