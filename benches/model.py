@@ -408,6 +408,7 @@ def clip_main(env, level):
 def main(argv):
     env = {key: os.environ.get(key) for key in ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP",
                                                 "SIGNOFF_CORNER")}
+    clip = len(argv) == 3 and argv[1] == "--clip"
     if len(argv) == 3 and argv[1] in ("--level", "--clip"):
         level = float(argv[2]) * 1e-3
     elif len(argv) == 1:
@@ -423,7 +424,7 @@ def main(argv):
         return 2
     if level is None:
         return quad_main(env)
-    if argv[1] == "--clip":
+    if clip:
         return clip_main(env, level)
     with background_decks() as runs:
         try:

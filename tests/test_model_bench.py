@@ -1,3 +1,5 @@
+import contextlib
+import io
 import math
 import os
 import sys
@@ -230,6 +232,32 @@ class Header(unittest.TestCase):
             with open(path, "w") as handle:
                 handle.write(text)
             self.assertEqual(model.header_parameters(path), [".param vdd=1.62", ".param ibias=0.9u"])
+
+
+class Command(unittest.TestCase):
+    def test_each_form_reaches_its_decks_and_fails_without_a_header(self):
+        names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_TEMP", "SIGNOFF_CORNER")
+        with tempfile.TemporaryDirectory() as folder:
+            values = {"SIGNOFF_DIR": folder, "SIGNOFF_HEADER": os.path.join(folder, "no_header.spice"),
+                      "SIGNOFF_NETLIST": os.path.join(folder, "no_netlist.spice"), "SIGNOFF_TEMP": "27",
+                      "SIGNOFF_CORNER": "tt"}
+            saved = {name: os.environ.get(name) for name in names}
+            os.environ.update(values)
+            try:
+                for argv in (["model.py"], ["model.py", "--level", "50"], ["model.py", "--clip", "55"]):
+                    with self.subTest(argv=argv), contextlib.redirect_stdout(io.StringIO()) as output:
+                        self.assertEqual(model.main(argv), 1)
+                        self.assertIn("Error: model:", output.getvalue())
+            finally:
+                for name, value in saved.items():
+                    if value is None:
+                        os.environ.pop(name, None)
+                    else:
+                        os.environ[name] = value
+
+    def test_unknown_form_fails(self):
+        with contextlib.redirect_stdout(io.StringIO()):
+            self.assertEqual(model.main(["model.py", "--clip"]), 2)
 
 
 class ClipFlags(unittest.TestCase):
