@@ -256,7 +256,13 @@ those of the datasheet to the third digit.
 | reading | 68.98 mV | 74.96 mV | 58.33 mV |
 | S = (V1a - V0a) + (V1b - V0b), symmetry_pct | -0.011% | -0.119% | +0.037% |
 
-The run took 3.2 minutes on 3 cores, 9.3 core-minutes.
+The run took 3.2 minutes on 3 cores, 9.3 core-minutes. The model bench at the three corners (`signoff sim
+signoff/acardet.toml model`, same netlists and day), whose reference has a whole phase for the filters to
+settle after the RF step, gave S of +0.005%, -0.010% and +0.027% of the reading, so most of the chain's
+-0.119% at ss_cold comes from the phase read right after the RF step. Both the transistors' states and
+the model's tester were left unflagged by the symmetry test at every corner, and the rows model and
+averages_5mv gave the datasheet's figures (0.12, 1.28 and 0.05%, 41, 30 and 70 readings). That run took
+5.9 core-minutes.
 
 `make clip`, the second command (`signoff sim signoff/clip/acardet_clip.toml clip_low_bias`, run with -j 3,
 core extracted, 2026-12-25), gave row clip_flagged_low_bias 0 of 30 samples, with the figures of the
