@@ -10,10 +10,6 @@ SHORT_WINDOW_S = 0.5e-6  # flatness, squarelaw: the last 0.5 us of each 2 us pha
 WAKE_BAND = 0.02  # wake-up: within 2% of the output change that 30 mVrms causes
 PHASE_S = 3.6e-6  # chain: 180 cycles of the 50 MHz clock, so reading windows end 3.6 us apart
 
-# the single tap's readings in mV at tt by line level in mVrms: squarelaw bench, core extracted,
-# clean-clone CI run of 2026-12-24 at 568102a
-SINGLE_TAP_READINGS_MV = {5: 1.99992, 10: 7.96322, 20: 31.3558, 30: 68.8915}
-
 # weights of the four windows V1a, V1b, V0a, V0b (x 1/2) for noise that CHOP inverts at OUT and for noise it does not
 CHOPPED_PATTERN = (1, 1, -1, -1)
 UNCHOPPED_PATTERN = (1, -1, -1, 1)
@@ -374,9 +370,12 @@ def bench_chain(table):
     # phase drift, the last half of each reading window against the last half of the window before it
     drift = max(abs(window_mean(time, out, stop - WINDOW_S / 2, stop) - window_mean(time, out, stop - 1.5 * WINDOW_S, stop - WINDOW_S))
                 for _, stop, _ in windows)
+    # the RF pair's steps from the zero pair, equal and opposite in a linear part
+    steps = (found[on + (0,)] - found[zero + (0,)]) + (found[on + (1,)] - found[zero + (1,)])
     return {"gain_v2": conversion_gain(value, vrms), "reading_mv": value * 1e3, "t_wake_us": t_wake * 1e6,
             "t_ready_us": (t_ready - t_en) * 1e6, "settle_margin_us": (t_ready - t_en - t_wake) * 1e6,
-            "out_change_mv": change * 1e3, "phase_drift_pct": drift / abs(change) * 100}
+            "out_change_mv": change * 1e3, "phase_drift_pct": drift / abs(change) * 100,
+            "symmetry_pct": steps / value * 100}
 
 
 def bench_quad_function(table):
@@ -530,12 +529,44 @@ def bench_quad_core(table):
         leak = max([leak] + [abs(value) / own * 100 for k, value in enumerate(values) if k != line])
     figures["gain_v2"] = min(figures[f"gain{line}_v2"] for line in alone)
     figures["leak_pct"] = leak
-    together = [key for key in found if all(level != 0 for level in key)]
-    if together:
-        if len(together) != 1 or len(set(together[0])) != 1 or sorted(alone) != [0, 1, 2, 3]:
+    equal = [key for key in found if key[0] != 0 and len(set(key)) == 1]
+    if equal:
+        if len(equal) != 1 or sorted(alone) != [0, 1, 2, 3]:
             raise MeasureError("crosstalk needs each line alone and all four at one level")
-        values = shifts(together[0])
+        values = shifts(equal[0])
         figures["xtalk_pct"] = max(abs(values[k] - alone[k][1][k]) / alone[k][1][k] * 100 for k in range(4))
+    loud = [key for key in found if 0 not in key and len(set(key)) == 2]
+    if loud:
+        figures.update(loud_figures(loud, alone, shifts, found))
+    unknown = [key for key in found if 0 not in key and key not in equal + loud]
+    if unknown:
+        raise MeasureError(f"the lines' levels {unknown[0]} are neither all equal nor one line under the other three")
+    return figures
+
+
+def loud_figures(loud, alone, shifts, found):
+    """The selected line at x under the other three at y: the reading's move; and where the other three also
+    ran alone, the cross term per unit of y / x, the tap's shift with its own line at rest (the leak), and
+    that leak as the isolation from y."""
+    if len(loud) != 1:
+        raise MeasureError(f"{len(loud)} states with the other lines louder, not one")
+    key = loud[0]
+    x, y = sorted(set(key), key=key.count)
+    if key.count(x) != 1:
+        raise MeasureError(f"the lines' levels {key} are not one line under the other three")
+    tap = key.index(x)
+    if tap not in alone or alone[tap][0] != x:
+        raise MeasureError(f"the louder lines need line {tap} alone at {x:g} mVrms")
+    own, with_others = alone[tap][1][tap], shifts(key)[tap]
+    figures = {"loud_tap": tap, "loud_ratio_db": 20 * math.log10(y / x), "xtalk_loud_pct": (with_others - own) / own * 100}
+    rest = tuple(0 if k == tap else y for k in range(4))
+    if rest not in found:
+        return figures
+    leak = shifts(rest)[tap]
+    if leak == 0:
+        raise MeasureError("the other lines leave the tap's shift exactly unchanged, so no isolation can be given")
+    figures.update({"cross_ratio_pct": (with_others - own - leak) / own / (y / x) * 100, "leak_loud_pct": leak / own * 100,
+                    "leak_isolation_db": 20 * math.log10(y / (x * math.sqrt(abs(leak) / own)))})
     return figures
 
 
@@ -561,20 +592,24 @@ def tap_phases(table, window_s):
 
 
 def bench_quad_select(tables):
-    """Each tap's reading against the single tap's at its own line's level."""
+    """Each tap's reading against the square law fitted to the four taps of the same run, k Vrms^2."""
     lit, zero = (tap_phases(table, SHORT_WINDOW_S) for table in tables)
-    figures, worst = {}, 0.0
+    levels, values = [], []
     for tap in range(4):
         try:
-            value = reading(lit[(tap, 0)], lit[(tap, 1)], zero[(tap, 0)], zero[(tap, 1)])
+            values.append(reading(lit[(tap, 0)], lit[(tap, 1)], zero[(tap, 0)], zero[(tap, 1)]))
         except KeyError as missing:
             raise MeasureError(f"no whole phase of tap {missing.args[0][0]} in chopper state {missing.args[0][1]}") from None
-        level = round(column(tables[0], f"lvl{tap}")[-1], 3)
-        if level not in SINGLE_TAP_READINGS_MV:
-            raise MeasureError(f"line {tap} is at {level:g} mVrms, where the single tap has no reading")
-        figures[f"reading{tap}_mv"] = value * 1e3
-        worst = max(worst, abs(value * 1e3 / SINGLE_TAP_READINGS_MV[level] - 1) * 100)
-    figures["select_err_pct"] = worst
+        levels.append(round(column(tables[0], f"lvl{tap}")[-1], 3))
+    if len(set(levels)) != 4:
+        raise MeasureError(f"the lines' levels {levels} mVrms must all differ, so that each code finds its own line")
+
+    _, k = square_law_error([level * 1e-3 for level in levels], values)
+    figures = {f"reading{tap}_mv": value * 1e3 for tap, value in enumerate(values)}
+    errors = [abs(value / (k * (level * 1e-3) ** 2) - 1) * 100 for level, value in zip(levels, values)]
+    figures.update({f"select_err{tap}_pct": error for tap, error in enumerate(errors)})
+    figures["select_fit_v2"] = k / NOMINAL_GAIN
+    figures["select_err_pct"] = max(errors)
     return figures
 
 

@@ -12,14 +12,16 @@ STEP = 10e-9
 ZERO = 0.45  # filters and replica at rest
 
 
-def core_columns(states, shift_of, t_state=3.5e-6):
-    """Lines held at each state's levels for t_state; FDETk falls by shift_of(state, k) V from the zero at t = 0."""
+def core_columns(states, shift_of, t_state=3.5e-6, replica_of=lambda state: 0.0):
+    """Lines held at each state's levels for t_state; FREP falls by replica_of(state) and FDETk by shift_of(state, k)
+    more, from the zero at t = 0."""
     time = grid(t_state * len(states), STEP)
     columns = {"time": time}
     rows = [min(int(t // t_state), len(states) - 1) for t in time]
     for k in range(4):
-        columns[f"fdet{k}"] = [ZERO - (shift_of(states[r], k) if i else 0.0) for i, r in enumerate(rows)]
-    columns["frep"] = [ZERO] * len(time)
+        columns[f"fdet{k}"] = [ZERO - (shift_of(states[r], k) + replica_of(states[r]) if i else 0.0)
+                               for i, r in enumerate(rows)]
+    columns["frep"] = [ZERO - (replica_of(states[r]) if i else 0.0) for i, r in enumerate(rows)]
     for k in range(4):
         columns[f"lvl{k}"] = [states[r][k] for r in rows]
     return columns
@@ -53,8 +55,8 @@ def select_columns(readings, zero_offsets, levels, order=(0, 1, 2, 3), period=2e
     return columns
 
 
-SINGLE = measure.SINGLE_TAP_READINGS_MV
 LEVELS = (5, 10, 20, 30)
+K = 78.0  # reading over Vrms^2, 7.8 V^-1 over the nominal gain of 10
 
 
 class Folder(unittest.TestCase):
@@ -98,6 +100,49 @@ class QuadCore(Folder):
             self.assertAlmostEqual(figures["xtalk_pct"], 0.8, delta=0.01)
             self.assertAlmostEqual(figures["gain_v2"], 7.0, delta=0.01)
 
+    def loud_states(self, tap):
+        rest = tuple(0 if k == tap else 300 for k in range(4))
+        return CROSSTALK_STATES + [tuple(30 if k == tap else 300 for k in range(4)), rest]
+
+    def test_louder_lines_in_either_place(self):
+        # the cross term 2.6% of the own shift at 10 times the level, and the leak -0.4% of it; a drift that
+        # moves FREP and every filter alike changes no figure
+        for tap in (0, 3):
+            def shift_of(state, k, tap=tap):
+                own = gain_shift(state[k])
+                if state[k] == 30 and state.count(300) == 3:
+                    return own * (1 + 0.026 - 0.004)
+                if state[k] == 0 and state.count(300) == 3:
+                    return -0.004 * gain_shift(30)
+                return own
+            figures = self.core(core_columns(self.loud_states(tap), shift_of,
+                                             replica_of=lambda state: 25e-6 if 300 in state else 0.0))
+            self.assertEqual(figures["loud_tap"], tap)
+            self.assertAlmostEqual(figures["loud_ratio_db"], 20.0, delta=1e-6)
+            self.assertAlmostEqual(figures["xtalk_loud_pct"], 2.2, delta=0.01)
+            self.assertAlmostEqual(figures["cross_ratio_pct"], 0.26, delta=0.001)
+            self.assertAlmostEqual(figures["leak_loud_pct"], -0.4, delta=0.001)
+            self.assertAlmostEqual(figures["leak_isolation_db"], 43.98, delta=0.01)
+            self.assertAlmostEqual(figures["xtalk_pct"], 0.0, delta=1e-6)
+
+    def test_louder_lines_without_the_rest_state_give_the_move_alone(self):
+        def shift_of(state, k):
+            return gain_shift(state[k]) * (1.031 if state[k] == 30 and state.count(300) == 3 else 1)
+        figures = self.core(core_columns(self.loud_states(1)[:-1], shift_of))
+        self.assertAlmostEqual(figures["xtalk_loud_pct"], 3.1, delta=0.01)
+        self.assertNotIn("leak_loud_pct", figures)
+        self.assertNotIn("cross_ratio_pct", figures)
+
+    def test_louder_lines_without_the_tap_alone_fail(self):
+        states = [state for state in self.loud_states(1) if state != (0, 30, 0, 0)]
+        with self.assertRaises(measure.MeasureError):
+            self.core(core_columns(states, lambda s, k: gain_shift(s[k])))
+
+    def test_two_lines_under_two_fail(self):
+        states = CROSSTALK_STATES + [(30, 30, 300, 300)]
+        with self.assertRaises(measure.MeasureError):
+            self.core(core_columns(states, lambda s, k: gain_shift(s[k])))
+
     def test_a_reversed_shift_fails(self):
         with self.assertRaises(measure.MeasureError):
             self.core(core_columns([(0, 30, 0, 0)], lambda s, k: -gain_shift(s[k])))
@@ -110,28 +155,51 @@ class QuadCore(Folder):
 
 
 class QuadSelect(Folder):
-    def readings(self, order=(0, 1, 2, 3)):
-        return [SINGLE[LEVELS[k]] * 1e-3 for k in order]
+    def readings(self, order=(0, 1, 2, 3), levels=LEVELS):
+        return [K * (levels[k] * 1e-3) ** 2 for k in order]
 
-    def test_each_tap_against_the_single_tap(self):
+    def rest(self):
+        return select_columns([0] * 4, [0] * 4, [0] * 4)
+
+    def test_taps_on_one_square_law(self):
         offsets = [0.004, -0.003, 0.002, -0.001]
         lit = select_columns(self.readings(), offsets, LEVELS)
         zero = select_columns([0, 0, 0, 0], offsets, [0, 0, 0, 0])
         figures = self.select(lit, zero)
         self.assertAlmostEqual(figures["select_err_pct"], 0.0, delta=0.05)
-        self.assertAlmostEqual(figures["reading3_mv"], SINGLE[30], delta=0.05)
+        self.assertAlmostEqual(figures["select_fit_v2"], 7.8, delta=0.01)
+        self.assertAlmostEqual(figures["reading3_mv"], 70.2, delta=0.01)
 
-    def test_a_low_tap_in_either_place(self):
+    def test_the_fit_follows_the_run(self):
+        values = [2 * value for value in self.readings()]
+        figures = self.select(select_columns(values, [0] * 4, LEVELS), self.rest())
+        self.assertAlmostEqual(figures["select_err_pct"], 0.0, delta=0.05)
+        self.assertAlmostEqual(figures["select_fit_v2"], 15.6, delta=0.02)
+
+    def test_a_high_tap_in_either_place(self):
+        # the fit is the geometric mean of R / Vrms^2, so one tap 10% high sits 1.1 / 1.1^(1/4) - 1 above it
         for tap in (0, 3):
             values = self.readings()
-            values[tap] *= 0.9
-            figures = self.select(select_columns(values, [0] * 4, LEVELS), select_columns([0] * 4, [0] * 4, [0] * 4))
-            self.assertAlmostEqual(figures["select_err_pct"], 10.0, delta=0.1)
+            values[tap] *= 1.1
+            figures = self.select(select_columns(values, [0] * 4, LEVELS), self.rest())
+            self.assertAlmostEqual(figures["select_err_pct"], 7.41, delta=0.02)
+            self.assertAlmostEqual(figures[f"select_err{tap}_pct"], 7.41, delta=0.02)
+            self.assertAlmostEqual(figures[f"select_err{3 - tap}_pct"], 2.35, delta=0.02)
 
     def test_swapped_taps_fail_by_far(self):
-        figures = self.select(select_columns(self.readings((3, 1, 2, 0)), [0] * 4, LEVELS),
-                              select_columns([0] * 4, [0] * 4, [0] * 4))
-        self.assertGreater(figures["select_err_pct"], 90)
+        figures = self.select(select_columns(self.readings((3, 1, 2, 0)), [0] * 4, LEVELS), self.rest())
+        self.assertGreater(figures["select_err_pct"], 1000)
+
+    def test_a_negative_reading_fails(self):
+        values = self.readings()
+        values[1] = -values[1]
+        with self.assertRaises(measure.MeasureError):
+            self.select(select_columns(values, [0] * 4, LEVELS), self.rest())
+
+    def test_equal_levels_fail(self):
+        levels = (5, 10, 20, 20)
+        with self.assertRaises(measure.MeasureError):
+            self.select(select_columns(self.readings(levels=levels), [0] * 4, levels), self.rest())
 
     def test_a_missing_zero_run_fails(self):
         with self.assertRaises(measure.MeasureError):
@@ -141,12 +209,7 @@ class QuadSelect(Folder):
     def test_a_tap_never_read_fails(self):
         lit = select_columns(self.readings(), [0] * 4, LEVELS, order=(0, 1, 2, 2))
         with self.assertRaises(measure.MeasureError):
-            self.select(lit, select_columns([0] * 4, [0] * 4, [0] * 4))
-
-    def test_a_level_the_single_tap_never_read_fails(self):
-        with self.assertRaises(measure.MeasureError):
-            self.select(select_columns(self.readings(), [0] * 4, (5, 10, 20, 25)),
-                        select_columns([0] * 4, [0] * 4, [0] * 4))
+            self.select(lit, self.rest())
 
 
 def function_columns(reading=0.045, offset=0.004, r_next=0.010, lag=0.00035, ready_pulses=True):
