@@ -195,35 +195,28 @@ ss_cold.
 
 ### Run time
 
-CPU of one run at tt on one core, user and system time of `signoff sim` (AMD EPYC, 8 cores, commit
-34b5128, and for model, model_50mv, headroom and rtl commit 954778c, 2026-12-24), and the runs that CI
-makes of each:
+CPU of one run at one corner on one core, user and system time of `signoff sim` with the core, the op-amp
+and the network drawn (commit 4a8789d, 2026-12-25, on an 8-core machine running up to nine such runs at
+once), and the runs that CI makes of each:
 
 | bench | CPU a run | runs in CI |
 |---|---|---|
-| chain | 2.5 min | 3 corners |
-| squarelaw | 1.9 min | 3 corners and 8 mismatch samples at tt |
-| flatness | 1.9 min | 3 corners |
-| model | 1.6 min | 3 corners, and 3 more for the chopper fault |
-| model_50mv | 1.6 min at ss_cold | 1 |
-| flow | 1.0 min | 1 |
-| core (signoff/acardet_core.toml) | 0.2 min | 3 corners |
-| headroom | 1.2 s a sample at ss_cold | 30 samples at 3 corners, and 30 at ss_cold with the bias 10% low |
-| current, insertion, stability, noise | 1.4 to 3.3 s | 3 corners each, current 3 more for the op-amp fault |
-| rtl | 20 s | 1, and 1 more for the sequencer fault |
+| chain | 3.0 min at tt, 3.1 at ss_cold, 3.5 at ff_hot | 3 corners |
+| squarelaw | 2.7 min (24.6 for tt and its 8 mismatch samples) | 3 corners and 8 mismatch samples at tt |
+| flatness | 2.9 min | 3 corners |
+| model | 2.0 min | 3 corners, and 3 more for the chopper fault |
+| model_50mv | 2.1 min at ss_cold | 1 |
+| headroom | 2.3 s a sample | 30 samples at 3 corners, and 30 at ss_cold with the bias 10% low |
+| current, insertion, noise | 4.6 to 6.5 s | 3 corners each, current 3 more for the op-amp fault |
+| stability | 2.4 s | 3 corners in each of signoff/acardet.toml, acardet_opamp.toml and acardet_amp_net.toml, 3 more for the network's fault |
+| rtl | 39 s | 1, and 1 more for the sequencer fault |
+| flow | about 1 min | 1 |
+| core (signoff/acardet_core.toml) | about 0.2 min | 3 corners |
 
-With the runs that CI makes, the table adds up to about 51 core-minutes, of which squarelaw takes 21,
-model 9.6 and chain 7.5. Of the model's 1.6 minutes, its noise run takes about 1 s and the model's noise
-record about 12 s.
-
-The clean-clone CI at commit 34b5128 (`.ci/run`, empty HOME, 8 cores, 2026-12-24) printed
-40.9 core-minutes and 6.9 minutes. Its spec stage of signoff/acardet.toml took 5.3 minutes and the planted
-faults 1.6. At commit 95d8990 it printed 56.0 core-minutes and 10.2 minutes, with `make clip` running on
-the same machine for part of it. The settings and plans of commit 360e8a2 come to about 95 core-minutes on the same machine, by
-the CPU of each bench at tt (doc/verification.md). A 2-core machine 1.8 times slower needs about 40
-minutes for the same CPU. With the four-tap mode, the clean-clone CI at commit 2ffd271 printed 66.4
-core-minutes and 11.1 minutes (2026-12-25), of which the mode about 18.4 (Four-tap mode, Solver settings
-and run time of the four-tap benches); a 2-core machine 1.8 times slower needs about 60 minutes for it.
+The four-tap benches are under Four-tap mode (Solver settings and run time of the four-tap benches). The
+whole configurations signoff/acardet_opamp.toml and signoff/acardet_amp_net.toml (DRC, LVS, extraction,
+three corners, and the network's fault) took 9.4 and 11 s of CPU. The CPU total of each clean-clone CI
+run is in doc/verification.md. Budget CI for a 2-core machine 1.8 times slower than the one measured.
 
 ## Op-amp (cells/opamp.spice) and difference amplifier (cells/amp.spice): R2, V1
 
@@ -532,8 +525,7 @@ The current bench at tt with the drawn op-amp (`signoff sim signoff/acardet.toml
 2026-12-25, core and op-amp extracted) gave 94.34 uA active and 0.34 nA powered down, in about 5 s of
 CPU. On a copy with tests/faults/opamp_park_rail.patch applied and `make layout` run, the same bench
 gave 12.81 uA powered down (limit 1 uA), LVS still matched and the merged netlist carried XMQ2's source
-on VSS. The chain, flatness, squarelaw and model benches were not run on the drawn op-amp, nor the
-current bench at ss_cold and ff_hot.
+on VSS. The macro benches with both leaves drawn are under Drawn leaves in the macro benches.
 
 ## Drawn network (layout/acardet_amp_net.tcl)
 
@@ -618,8 +610,8 @@ The loop with the drawn network, against the schematic with its estimated loads 
 | gain margin, drawn | 29.6 dB | 29.6 dB | 27.8 dB |
 | gain margin, schematic | 28.3 dB | 29.3 dB | 24.8 dB |
 
-A0 is a DC figure of the op-amp, which the network's capacitance leaves unchanged. The chain, flatness,
-square-law and model benches were not run with the drawn network.
+A0 is a DC figure of the op-amp, which the network's capacitance leaves unchanged. The macro benches with
+both leaves drawn are under Drawn leaves in the macro benches.
 
 signoff/acardet_amp_net.toml checks the network alone: DRC in the kit's KLayout deck and in Magic's full
 rules, LVS against cells/amp_net.spice, and the row net_phase_margin (stability.pm_deg at least 60 deg at
@@ -627,6 +619,50 @@ every corner) on the extraction. LVS does not compare resistor bodies, so a stri
 the wrong net still matches. The planted fault tests/faults/amp_net_out_well_on_vss.patch ties the OUT
 well to VSS. On a copy with the patch, LVS and DRC passed and the phase margin fell to 40.9, 42.5 and
 40.1 deg at tt, ss_cold and ff_hot (`signoff run`, 2026-12-25), so the row fails at every corner.
+
+## Drawn leaves in the macro benches
+
+signoff/acardet.toml and signoff/acardet_quad.toml simulate the core, the op-amp and the network
+extracted (the op-amp from its merged netlist), and the chopper and the quad's core and selector as
+schematics. The chain at tt took 179 s of CPU with both leaves drawn (`signoff sim signoff/acardet.toml
+chain --corner tt`, commit 4a8789d) against 187 s with their schematics (the same at commit 8bec0c0), both
+on one core of the same machine on 2026-12-25 and timed before the other benches were run. The merged
+netlist keeps the schematic's 29 op-amp devices, so the RF benches cost what they did.
+
+Every bench of both configurations was then run at one corner on both sides of the change (`signoff sim`,
+commits 4a8789d and 8bec0c0, 2026-12-25). Each row held. The figures that moved by more than 2%:
+
+| row | corner | schematic leaves | drawn leaves | why |
+|---|---|---|---|---|
+| wakeup | ff_hot | 1.765 us | 2.451 us | see below |
+| settle_margin | ff_hot | 10.275 us | 9.589 us | the same time, less the wake-up |
+| wakeup | tt | 2.699 us | 2.635 us | as at ff_hot, smaller |
+| phase_settled | tt, ss_cold, ff_hot | 0.145, 0.590, 0.021% | 0.126, 0.575, 0.018% | a residue of the same recovery, a hundredth of its 2% limit |
+| output_headroom_low_bias | tt | 212.1 mV | 218.1 mV | the samples' draws |
+| model | tt | 0.115% | 0.023% | within the reference's own accuracy |
+| model_50mv | ss_cold | 1.48% | 1.65% | as model |
+| quad_switch | tt | 0.0023% | 0.0036% | as phase_settled |
+| quad_select, quad_model | tt | 2.72, 1.37% | 2.81, 1.41% | as model |
+
+The gains moved by at most 0.01% (chain 7.6645, 8.3288 and 6.4808 V^-1 against 7.6646, 8.3293 and
+6.4808, quad_function 7.6895 against 7.6896), flatness by 1.2% of its figure, square-law error by at most
+0.0003 dB, current and insertion loss not at all.
+
+After EN the op-amp wakes with OUT on its ceiling and comes down onto its settled level. At ff_hot the
+drawn leaves leave OUT 0.09 V 0.6 us after EN where the schematic had 0.25 V, keep it near the ceiling
+about 0.2 us longer, and then undershoot by about 5 mV before creeping up with the filters' time
+constant, where the schematic came down from above. The 2% band is about 1.3 mV wide, so the last entry
+into it came 0.69 us later. With the op-amp alone drawn the wake-up read 2.44 us, with the network alone
+2.12 us (scratch copies of the configuration, 2026-12-25). The op-amp's extraction adds 41 fF on X and
+90 fF on OUT, which lowers its unity-gain frequency by about 8% (Drawn op-amp), and the network's wells
+put 406 fF on OUT and 408 fF on VREF where the schematic estimated 0.6 pF each. The wake-up stays under a
+quarter of its 10 us limit and the settle margin above 9.5 us.
+
+The error figures (model, quad_select, phase_settled) are differences of near-equal readings, so a move
+of a hundredth of a percent of the reading shows as a large part of the figure. The headroom rows are
+the mean less 3 sigma of 30 mismatch samples, and the merged netlist carries some devices as units with
+mult (XMP5 and XMP6 as 2 x 10/2 um, the input pair as 4 x 10/2 um), so the samples draw their mismatch in
+another order.
 
 ## Real-number model (model/acardet_model.sv): R11, S2
 
