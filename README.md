@@ -56,27 +56,42 @@ findings with what covers each.
 |---|---|---|---|---|---|---|---|
 | acardet_core: taps, detector, replica, filters, bias mirror | cells/core.spice, tap.spice, detector.spice, mirror.spice | layout/acardet_core.tcl, drawn in Magic from the kit's generators (`make layout`) | by signoff in Magic, capacitance only; the macro's benches simulate it | signoff/acardet_core.toml, Magic and netgen | signoff/acardet_core.toml, the kit's KLayout deck and Magic's full rules | none | parameters of acardet's model, from the core's simulations |
 | acardet_chopper | cells/chopper.spice, with estimated wire loads | none | none | none | none | none | none of its own; the model routes the filters by phase, and the switch resistance is in its LOADING |
-| acardet_opamp | cells/opamp.spice | none | none | none | none | none | GAIN, OFFSET, OUT_MIN, OUT_MAX and TAU_AMP of acardet's model, with the network |
-| acardet_amp_net: the difference amplifier's R1, R2 and C2 | cells/amp.spice, with estimated well and wire loads | none | none | none | none | none | within the op-amp's parameters |
-| acardet: the analog macro | cells/acardet.spice (core, chopper, acardet_amp) | none | the core alone | none | none | none | model/acardet_model.sv, held to the transistors by the row model |
+| acardet_opamp | cells/opamp.spice | layout/acardet_opamp.tcl, drawn in Magic from the kit's generators (`make layout`) | the project's own netlist, ext2spice's with parallel units merged and shorted dummies dropped (`make layout`, layout/extract.tcl), capacitance only; both macros' benches simulate it | signoff/acardet_opamp.toml, Magic and netgen | signoff/acardet_opamp.toml, the kit's KLayout deck and Magic's full rules | none | GAIN, OFFSET, OUT_MIN, OUT_MAX and TAU_AMP of acardet's model, with the network |
+| acardet_amp_net: the difference amplifier's R1, R2 and C2 | cells/amp_net.spice | layout/acardet_amp_net.tcl, drawn in Magic from the kit's generators (`make layout`) | by signoff in Magic, capacitance only; both macros' benches simulate it | signoff/acardet_amp_net.toml, Magic and netgen | signoff/acardet_amp_net.toml, the kit's KLayout deck and Magic's full rules | none | within the op-amp's parameters |
+| acardet: the analog macro | cells/acardet.spice (core, chopper, acardet_amp) | none | the core, the op-amp and the network; the chopper is a schematic | none | none | none | model/acardet_model.sv, held to the transistors by the row model |
 | acardet_seq: the sequencer | RTL, rtl/acardet_seq.sv | the stock OpenROAD flow on sky130hd (`make flow`) places and routes it and writes its GDS under build/flow/results | the flow's SPEF (its nominal rules), timed by OpenSTA at the slow and fast corners | none | the detailed router's DRC and antenna counts only (row flow_violations) | none | none besides the RTL, which the Icarus benches run with acardet's model |
 | acardet_quad_core: four taps and detectors, replica, six-branch mirror | cells/quad_core.spice (with the quad's estimated wire loads and line-to-DET coupling), quad_mirror.spice, and the shared tap.spice and detector.spice | none | none | none | none | none | the quad core's parameters of acardet_quad's model, from its simulations |
 | acardet_selector: chopper and 4:1 mux in one switch layer | cells/selector.spice, with estimated gate-line loads | none | none | none | none | none | none of its own; the model routes the selected filter by phase |
-| acardet_quad: the four-tap macro | cells/quad.spice (quad core, selector, acardet_amp) | none | none | none | none | none | model/acardet_quad_model.sv, held to the transistors by the row quad_model |
+| acardet_quad: the four-tap macro | cells/quad.spice (quad core, selector, acardet_amp) | none | the op-amp and the network; the quad core and the selector are schematics | none | none | none | model/acardet_quad_model.sv, held to the transistors by the row quad_model |
 | acardet_quad_seq: the sequencer with tap select | RTL, rtl/acardet_quad_seq.sv | none | none | none | none | none | none besides the RTL, which the Icarus benches run with the four-tap model |
 
 The sign-off configurations list no LEF view, and the flow's abstract target is not run, so no block has
 a LEF. The flow's own KLayout DRC and LVS targets are not run either.
 
-## Drawn core
+## Drawn blocks
 
 ![acardet_core, drawn in Magic from the kit's device generators](doc/acardet_core_layout.png)
 
 acardet_core (taps, detector, replica, filters and bias mirror, about 123 x 86 um) is drawn by
 layout/acardet_core.tcl. The four diode units sit on a common centroid with dummies, Rf and Rb of both
 sides are interdigitated in one array, the two filter capacitors are mirrored, and the mirror's detector
-and replica branches sit either side of its input device. The picture is `make layout-png` on the GDS of
-`make layout`.
+and replica branches sit either side of its input device.
+
+![acardet_opamp, drawn in Magic from the kit's device generators](doc/acardet_opamp_layout.png)
+
+acardet_opamp (62.5 x 66.2 um) is drawn by layout/acardet_opamp.tcl. The input pair sits on a common
+centroid with dummies in a well of its own, the folding sinks are interdigitated, the 80 output units
+form one array with the two master units inside it, and the Miller MIM sits beside the output device.
+INN and INP leave the top edge at x = -10 and +10 um.
+
+![acardet_amp_net, drawn in Magic from the kit's device generators](doc/acardet_amp_net_layout.png)
+
+acardet_amp_net (145.3 x 90.2 um) is drawn by layout/acardet_amp_net.tcl. Its 22 resistor units and two
+dummies form one row: the substrate units of both sides interleaved in the middle, each side's seven
+bootstrapped units in an n-well tied to OUT or VREF at the ends. INN and INP leave the bottom edge at
+x = -10 and +10 um, where the op-amp's pins meet them, and INP is shielded by VREF.
+
+The pictures are `make layout-png` on the GDS of `make layout`.
 
 ## Required tools
 
@@ -97,7 +112,7 @@ On a fresh machine these two commands do all the set-up that each needs:
 
 `make demo` builds the sequencer (`make rtl`) and the drawn core (`make layout`), and runs
 `signoff sim signoff/acardet.toml chain --corner tt`. It prints gain_v2 (the tester's reading over
-10 Vrms^2), reading_mv, t_wake_us and the project's sequencer rows, and takes about 2.5 minutes on one
+10 Vrms^2), reading_mv, t_wake_us and the project's sequencer rows, and takes about 3 minutes on one
 core. `make test` runs the measurement code's unit tests, the sequencer's Icarus bench, `signoff run`
 whole on every configuration in signoff/, and prints signoff/pending. Magic must be on PATH for
 `make layout`.
@@ -108,14 +123,16 @@ transistors at 100 mVrms at the three corners (about 5 core-minutes) and prints 
 states with their over-range flag. `make clip-levels` gives the highest unclipped level of a mean part
 and of a part at 3 sigma from the headroom samples of a signoff run. `make flow` takes the sequencer
 through the OpenROAD flow, `make rtl-bench` runs the sequencer's two Icarus benches, and
-`make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run.
+`make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run. `make linearity`
+runs the tap on the line at 0.1 to 1 Vrms, active and powered down, at the three corners (about 4
+core-minutes), and prints its harmonics and compression.
 
 ## Layout of the repository
 
 cells/ (one SPICE block a file), benches/ (ngspice decks, the model bench and its tester, and the
 measurement code measure.py, model.py and rtl.py), rtl/ (sequencer), model/ (the real-number model),
-flow/ (the sequencer's OpenROAD flow), layout/ (the Magic Tcl script of the core and its picture's
-script), tests/ (unit tests and their cases, the sequencer's benches, planted faults), signoff/
-(configurations, limits copies, pending; crossings/ and clip/, the configurations that CI does not run),
+flow/ (the sequencer's OpenROAD flow), layout/ (the Magic Tcl script of each drawn block, their drawing helpers, the op-amp's
+extraction script and the pictures' script), tests/ (unit tests and their cases, the sequencer's benches, planted faults), signoff/
+(configurations, limits copies, pending; crossings/, clip/ and linearity/, the configurations that CI does not run),
 doc/ (datasheet.md and its curves, drawn by plots.py; design.md, verification.md, failures.md,
 design_review.rst).
