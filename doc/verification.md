@@ -344,6 +344,24 @@ and hot with the low supply. Before the
 drawn core, the first cut's op-amp had 67.3 deg of phase margin at tt with res high and cap low and
 75.5 deg with res low and cap high (scratch, kit parameter files swapped by hand).
 
+The drawn op-amp and network ran their shortest bench, stability, at the same six crossings inside the
+macro's configuration, with current beside it (`signoff sim signoff/crossings/acardet_crossings.toml
+stability current`, commit b189936, 2026-12-25, core, op-amp and network extracted):
+
+| corner | phase margin | A0 in place | unity-gain frequency | idd active, powered down |
+|---|---|---|---|---|
+| ss_cold_hv | 71.3 deg | 94.5 dB | 0.98 MHz | 94.8 uA, 0.3 nA |
+| ff_hot_lv | 66.7 deg | 90.2 dB | 0.89 MHz | 90.7 uA, 22 nA |
+| ss_cold_low_rc | 67.4 deg | 94.0 dB | 1.10 MHz | 92.1 uA, 0.2 nA |
+| ff_hot_high_rc | 71.7 deg | 90.6 dB | 0.78 MHz | 92.8 uA, 24 nA |
+| tt_low_rc | 67.1 deg | 93.1 dB | 1.02 MHz | 94.4 uA, 0.3 nA |
+| tt_high_rc | 71.7 deg | 93.1 dB | 0.90 MHz | 94.2 uA, 0.3 nA |
+
+Every figure holds the network's 60 deg and the op-amp's 80 dB (the rows net_phase_margin and a0, which
+run at the three corners of CI) at every crossing. Against the schematic leaves above, the margin is 1.3
+to 2.9 deg lower, most at low passives, where the drawn network's smaller well capacitance on OUT and
+the op-amp's wiring on X both move the output pole.
+
 ## Planted faults
 
 Each fault is applied by signoff to a copy of the project. All four were caught in the CI run of the
