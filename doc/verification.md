@@ -358,9 +358,9 @@ stability current`, commit b189936, 2026-12-25, core, op-amp and network extract
 | tt_high_rc | 71.7 deg | 93.1 dB | 0.90 MHz | 94.2 uA, 0.3 nA |
 
 Every figure holds the network's 60 deg and the op-amp's 80 dB (the rows net_phase_margin and a0, which
-run at the three corners of CI) at every crossing. Against the schematic leaves above, the margin is 1.3
-to 2.9 deg lower, most at low passives, where the drawn network's smaller well capacitance on OUT and
-the op-amp's wiring on X both move the output pole.
+run at the three corners of CI) at every crossing. The margin is 1.3 to 2.9 deg under the table above,
+which was run at an earlier commit with schematic leaves, and the most at low passives. The cause of the
+difference at each crossing was not traced.
 
 ## Planted faults
 
