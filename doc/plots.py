@@ -19,7 +19,7 @@ SWEEP_C = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 85.0]
 TESTER = "benches/model_tester.sv"
 
 # the tester's own settings, which the model bench does not print
-TESTER_SETTINGS = {"VREF", "CLOCK_NS", "FLOOR_BAND", "CEILING_BAND", "OUT_NOISE"}
+TESTER_SETTINGS = {"VREF", "CLOCK_NS", "FLOOR_BAND", "CEILING_BAND", "SYMMETRY_FRACTION", "SYMMETRY_ALLOWANCE", "OUT_NOISE"}
 
 # the model bench prints its parameters to 6 digits, so its own gain is met only this closely
 MODEL_TOLERANCE = 1e-3
@@ -78,22 +78,28 @@ def checked_fit(levels_mv, readings_mv, fit_gain, error_db):
 
 
 def netlist_words(text):
-    """How a run's cells were simulated, from the comment above each subcircuit in its cells.spice."""
+    """How a run's cells were simulated, from the comments above each subcircuit in its cells.spice."""
     extracted, schematic = [], []
-    previous = ""
+    marked = False
     for line in text.splitlines():
         words = line.split()
-        if len(words) > 1 and words[0].lower() == ".subckt":
+        if line.startswith("*") and "extracted" in line.lower():
+            marked = True
+        elif len(words) > 1 and words[0].lower() == ".subckt":
             name = words[1].removeprefix("acardet_")
-            (extracted if "extracted" in previous.lower() else schematic).append(name)
-        previous = line
+            (extracted if marked else schematic).append(name)
+            marked = False
     if not extracted and not schematic:
         raise PlotError("the run's cells.spice holds no subcircuit")
     if not extracted:
         return "schematic"
     if not schematic:
         return "extracted"
-    return f"extracted {' and '.join(extracted)}, {' and '.join(schematic)} from the schematic"
+    return f"extracted {listed(extracted)}, {listed(schematic)} from the schematic"
+
+
+def listed(names):
+    return names[0] if len(names) == 1 else f"{', '.join(names[:-1])} and {names[-1]}"
 
 
 def run_netlist(spec, bench, corners):

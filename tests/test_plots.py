@@ -126,6 +126,15 @@ class NetlistWords(unittest.TestCase):
     def test_extracted_core(self):
         self.assertEqual(plots.netlist_words(CELLS), "extracted core, chopper and opamp from the schematic")
 
+    def test_project_netlist_with_its_own_comment(self):
+        cells = CELLS.replace("* acardet_opamp\n", "* acardet_opamp, extracted by the project\n* acardet_opamp\n")
+        self.assertEqual(plots.netlist_words(cells), "extracted core and opamp, chopper from the schematic")
+
+    def test_three_extracted(self):
+        cells = CELLS.replace("* acardet_opamp\n", "* acardet_opamp, extracted by the project\n")
+        cells += "* acardet_amp_net, extracted by Magic\n.subckt acardet_amp_net VSS INA INB INP INN VREF OUT\n.ends\n"
+        self.assertEqual(plots.netlist_words(cells), "extracted core, opamp and amp_net, chopper from the schematic")
+
     def test_all_schematic(self):
         self.assertEqual(plots.netlist_words(CELLS.replace(", extracted by Magic", "")), "schematic")
 

@@ -109,21 +109,21 @@ READY never rises before OUT has settled.
 
 At 2.4 GHz and 30 mVrms unless stated, with 1 uA of bias, VREF 0.36 V and the sequencer at 50 MHz.
 Corners: tt (1.8 V, 27 C), ss_cold (1.62 V, 0 C, resistors and capacitors high) and ff_hot (1.98 V,
-85 C, resistors and capacitors low). **Extracted** means the drawn core extracted (capacitance only)
-with the chopper and amplifier as schematics, **schematic** that no drawn part is in the bench, and
+85 C, resistors and capacitors low). **Extracted** means the drawn core, op-amp and network extracted
+(capacitance only) with the chopper as a schematic, **schematic** that no drawn part is in the bench, and
 **model** a figure of the real-number model. Every figure comes from one run, `.ci/run` in a clean
-clone at commit 95d8990 on 2026-12-24 (`signoff run` on signoff/acardet.toml and
-signoff/acardet_core.toml, the figures of each corner from its spec/values.csv and its bench logs),
-except the figures at 100 mVrms, which come from `make clip` at the same commit and date, and the
-unclipped levels over mismatch, which `make clip-levels` took from that run's headroom samples.
+clone at commit c6922c2 on 2026-12-25 (`signoff run` on signoff/acardet.toml, acardet_core.toml,
+acardet_opamp.toml and acardet_amp_net.toml, the figures of each corner from its spec/values.csv and its
+bench logs), except the figures at 100 mVrms, which come from `make clip` on the same commit and date, and
+the unclipped levels over mismatch, which `make clip-levels` took from that run's headroom samples.
 
 | characteristic | tt | ss_cold | ff_hot | limit | bench | netlist |
 |---|---|---|---|---|---|---|
 | conversion gain, reading / (10 Vrms^2) | 7.66 | 8.33 | 6.48 V^-1 | at least 5 | chain | extracted |
-| wake-up, to 2% of the RF's change at OUT | 2.70 | 3.37 | 1.77 us | at most 10 | chain | extracted |
-| settle margin, READY after OUT has settled, 50 MHz clock | 9.34 | 8.67 | 10.28 us | at least 0 | chain | extracted |
-| phase drift before the reading window, in % of the RF's change, 50 MHz clock | 0.145 | 0.590 | 0.021 % | at most 2 | chain | extracted |
-| flatness, 1.5 to 3.0 GHz | 1.07 | 1.51 | 0.88 % | at most 15 | flatness | extracted |
+| wake-up, to 2% of the RF's change at OUT | 2.64 | 3.40 | 2.45 us | at most 10 | chain | extracted |
+| settle margin, READY after OUT has settled, 50 MHz clock | 9.41 | 8.64 | 9.59 us | at least 0 | chain | extracted |
+| phase drift before the reading window, in % of the RF's change, 50 MHz clock | 0.126 | 0.575 | 0.018 % | at most 2 | chain | extracted |
+| flatness, 1.5 to 3.0 GHz | 1.05 | 1.51 | 0.84 % | at most 15 | flatness | extracted |
 | square-law error, 5 to 30 mVrms | 0.117 | 0.130 | 0.090 dB | at most 1 | squarelaw | extracted |
 | square-law error, 5 to 30 mVrms, 8 mismatch samples | 0.116 to 0.117 dB | | | at most 1 | squarelaw | extracted |
 | square-law error, 3 to 30 mVrms | 0.130 | 0.143 | 0.100 dB | at most 1 (stretch) | squarelaw | extracted |
@@ -132,21 +132,24 @@ unclipped levels over mismatch, which `make clip-levels` took from that run's he
 | supply current, active | 94.3 uA | | | at most 150 | current | extracted |
 | supply current, powered down | 0.3 | 0.2 | 24.3 nA | at most 1 uA | current | extracted |
 | IBIAS pin voltage, active and powered down | 0.81 | 0.52 | 1.16 V | | current | extracted |
-| phase margin of the amplifier | 71.7 | 73.0 | 69.3 deg | at least 45 | stability | schematic |
-| output headroom, mean less 3 sigma of 30 samples | 225 | 222 | 226 mV | at least 120 | headroom | extracted |
-| output headroom with the bias 10% low (0.9 uA), mean less 3 sigma of 30 samples | | 190 mV | | at least 120 | headroom | extracted |
-| noise at the detector node (.noise estimate) | 149 | 147 | 159 uV | at most 50 (stretch, unmet) | noise | extracted |
-| noise of one reading at OUT (.noise estimate, the tester's weighting) | 0.88 | 0.83 | 0.97 mV rms | | noise | extracted |
-| readings to average at 5 mVrms for +-1 dB at 3 sigma (.noise estimate) | 41 | 30 | 70 | at most 100 | model | extracted and model |
+| phase margin of the amplifier | 69.7 | 71.7 | 66.5 deg | at least 45 | stability | extracted |
+| phase margin, the network drawn and the op-amp schematic | 71.1 | 73.0 | 68.1 deg | at least 60 | stability (acardet_amp_net) | extracted |
+| op-amp gain in its network, the op-amp drawn and the network schematic | 93.1 | 94.0 | 90.6 dB | at least 80 | stability (acardet_opamp) | extracted |
+| output headroom, mean less 3 sigma of 30 samples | 225 | 222 | 228 mV | at least 120 | headroom | extracted |
+| output headroom with the bias 10% low (0.9 uA), mean less 3 sigma of 30 samples | | 200 mV | | at least 120 | headroom | extracted |
+| noise at the detector node (.noise estimate) | 150 | 148 | 160 uV | at most 50 (stretch, unmet) | noise | extracted |
+| noise of one reading at OUT (.noise estimate, the tester's weighting) | 0.89 | 0.84 | 0.98 mV rms | | noise | extracted |
+| readings to average at 5 mVrms for +-1 dB at 3 sigma (.noise estimate) | 41 | 31 | 72 | at most 100 | model | extracted and model |
 | gain of the drawn core alone | 7.69 | 8.39 | 6.51 V^-1 | at least 5 | core | extracted |
-| model against transistors, reading at 30 mVrms | 0.12 | 1.28 | 0.05 % | at most 5 | model | extracted and model |
-| model against transistors, reading at 50 mVrms | | 1.48 % | | at most 5 | model_50mv | extracted and model |
-| highest unclipped level, a part at 3 sigma of mismatch | 50.3 | 47.1 | 54.8 mVrms | | headroom and model | extracted and model |
-| highest unclipped level, the mean part | 72.3 | 69.4 | 77.5 mVrms | | headroom and model | extracted and model |
-| reading at 100 mVrms, transistors (clipped, flagged over range) | 391.8 | 380.6 | 386.3 mV | | clip | extracted |
+| model against transistors, reading at 30 mVrms | 0.02 | 1.12 | 0.05 % | at most 5 | model | extracted and model |
+| model against transistors, reading at 50 mVrms | | 1.65 % | | at most 5 | model_50mv | extracted and model |
+| highest unclipped level, a part at 3 sigma of mismatch | 48.2 | 45.8 | 53.2 mVrms | | headroom and model | extracted and model |
+| highest unclipped level, the mean part | 72.3 | 69.5 | 77.6 mVrms | | headroom and model | extracted and model |
+| reading at 100 mVrms, transistors (clipped, flagged over range) | 391.8 | 380.4 | 386.3 mV | | clip | extracted |
 
 The settle margin, the phase drift, both headroom rows, the averaging count and the model at 50 mVrms
-are the project's own rows (signoff/acardet.toml). The settle margin is the time from EN to READY,
+are the project's own rows (signoff/acardet.toml), as are the network's phase margin and the op-amp's gain
+in its network (signoff/acardet_amp_net.toml and signoff/acardet_opamp.toml). The settle margin is the time from EN to READY,
 602 cycles or 12.04 us at every corner, less the wake-up.
 
 The extracted gains, the conversion gain and the drawn core's gain alike, read high because the
@@ -172,22 +175,22 @@ and input resistors of at most 46 kOhm, which would break the gain row.
 ## Reading noise
 
 Each reading carries the noise at OUT, weighted by the four 1 us windows 3.6 us apart, the
-half-difference and the zero subtraction: 0.83 to 0.97 mV rms over the corners, mostly the thermal noise
+half-difference and the zero subtraction: 0.84 to 0.98 mV rms over the corners, mostly the thermal noise
 of the amplifier's input resistors. A single reading at 5 mVrms (1.7 to 2.2 mV) is therefore uncertain
 by about half its value, and the tester averages. The number of readings whose mean lies within
 +-1 dB of the noiseless reading at 3 sigma, with the reading of the real-number model at each level, is
-(bench model at each corner, .noise estimate):
+(bench model at each corner, .noise estimate, the clean-clone CI at commit c6922c2):
 
 | level | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| 3 mVrms | 309 | 229 | 539 |
-| 5 mVrms | 41 | 30 | 70 |
+| 3 mVrms | 315 | 234 | 550 |
+| 5 mVrms | 41 | 31 | 72 |
 | 10 mVrms | 3 | 2 | 5 |
 | 30 mVrms | 1 | 1 | 1 |
 
 The model carries the same noise, sized from the .noise estimate at its corner, and its tester records
-100 readings at each level (seed 1). One reading's sigma in those records is 0.83 to 0.93 mV at tt,
-0.80 to 0.89 mV at ss_cold and 0.93 to 1.05 mV at ff_hot, against estimates of 0.88, 0.83 and 0.97 mV,
+100 readings at each level (seed 1). One reading's sigma in those records is 0.84 to 0.94 mV at tt,
+0.81 to 0.90 mV at ss_cold and 0.94 to 1.06 mV at ff_hot, against estimates of 0.89, 0.84 and 0.98 mV,
 as a sample of 100 readings allows (about 7% rms).
 
 ## Clipping
@@ -197,25 +200,25 @@ phase 1, and the loaded amplifier clips at its floor and ceiling:
 
 | corner | floor | ceiling | ceiling, 3 sigma low | ceiling with the bias 10% low |
 |---|---|---|---|---|
-| tt | 0.016 | 0.800 | 0.701 V | |
-| ss_cold | 0.016 | 0.778 | 0.677 V | 0.703 V |
-| ff_hot | 0.018 | 0.790 | 0.687 V | |
+| tt | 0.016 | 0.800 | 0.719 V | |
+| ss_cold | 0.016 | 0.778 | 0.695 V | 0.706 V |
+| ff_hot | 0.018 | 0.790 | 0.706 V | |
 
 The floor and ceiling are those of the model bench (the amplifier's DC sweep of VREF at the corner), and
 the spread and the low bias are those of the headroom samples (30 a corner, mean less 3 sigma, and the
-mean at 0.9 uA). The floor spreads by under 1 mV rms, the ceiling by about 34 mV rms, and the ceiling
+mean at 0.9 uA). The floor spreads by under 1 mV rms, the ceiling by about 29 mV rms, and the ceiling
 is 80 copies of the bias into 10 kOhm, so it follows IBIAS.
 
 A part clips once the RF's swing in a phase fills its room, the smaller of the ceiling less OUT in
 phase 0 and OUT in phase 1 less the floor at zero RF, less 20 mV for the bend. Detector-replica mismatch
 and the amplifier's offset move OUT at zero RF by about 50 mV rms in each phase, so the room spreads by
-about 50 mV rms and a part at 3 sigma clips at 47 to 55 mVrms, where the mean part clips at 69 to
+53 to 56 mV rms and a part at 3 sigma clips at 46 to 53 mVrms, where the mean part clips at 70 to
 78 mVrms (the unclipped levels under Characteristics). The range above 30 mVrms is not square-law in any
 case.
 
 The over-range rule (step 6 of the procedure) flags a reading when a state lies within 0.05 V above the
 floor or within 0.12 V under the ceiling, at the corner's figures in the first two columns. The ceiling's
-band covers 3 sigma of its spread (0.10 V) and 20 mV more, and no state of a part at 3 sigma of mismatch
+band covers 3 sigma of its spread (0.09 V) and 20 mV more, and no state of a part at 3 sigma of mismatch
 comes within either band at 30 mVrms. At 100 mVrms phase 1 would swing down by 0.5 V or more, beyond
 every headroom sample's room to the floor (at most 0.44 V), so it sits on the floor and the reading is
 flagged even where a part's own ceiling lies under the band, as it can with the bias 10% low.
@@ -311,8 +314,9 @@ Tester procedure for each tap:
 4. Hold the RF of the other three lines fixed over each reading's RF pair and zero pair, so that the zero
    pair cancels their leak into the tap (isolation between the lines, below).
 
-Loading budget and characteristics (schematic with the quad's estimated wire loads; `signoff run` of
-signoff/acardet_quad.toml at commit 778ebe9, 2026-12-25; at 2.4 GHz, corners as under Characteristics):
+Loading budget and characteristics (the quad core and the selector as schematics with the quad's
+estimated wire loads, the op-amp and the network extracted; `signoff run` of signoff/acardet_quad.toml in
+the clean-clone CI at commit c6922c2, 2026-12-25; at 2.4 GHz, corners as under Characteristics):
 
 | characteristic | tt | ss_cold | ff_hot | limit | bench |
 |---|---|---|---|---|---|
@@ -323,12 +327,12 @@ signoff/acardet_quad.toml at commit 778ebe9, 2026-12-25; at 2.4 GHz, corners as 
 | crosstalk: the other three lines at 30 mVrms in phase move a tap's shift, in % of its own | 0.44 % | | | at most 1 | quad_xtalk |
 | crosstalk: line 1 at 30 mVrms, the other three at 300 mVrms in phase, tap 1's shift moved, in % of its own | +3.09 % | | | | quad_xtalk |
 | whole macro and sequencer: reading over Vrms^2, 30 mVrms on RF2, SEL written in the settle count | 7.69 V^-1 | | | at least 5 | quad_function |
-| settle margin, READY after OUT has settled, SEL written 2 us after EN | 8.88 us | | | at least 0 | quad_function |
-| tap change: OUT's distance from its final level when READY rises again, in % of the reading's change | 0.002 % | | | at most 2 | quad_function |
+| settle margin, READY after OUT has settled, SEL written 2 us after EN | 8.84 us | | | at least 0 | quad_function |
+| tap change: OUT's distance from its final level when READY rises again, in % of the reading's change | 0.004 % | | | at most 2 | quad_function |
 | tap change: SEL written to READY's rising edge at 50 MHz | 3.64 us | | | | quad_function |
-| readings of taps 0 to 3 with 5, 10, 20 and 30 mVrms on lines 0 to 3 at once, SEL stepped 0 to 3 | 2.054, 8.079, 31.74, 70.46 mV | | | | quad_select |
-| the worst of those against k Vrms^2 fitted to the four taps (k / 10 = 8.01 V^-1) | 2.53 % | | | at most 5 | quad_select |
-| four-tap model against the transistors, the worst tap | 1.37 % | | | at most 5 | quad_select |
+| readings of taps 0 to 3 with 5, 10, 20 and 30 mVrms on lines 0 to 3 at once, SEL stepped 0 to 3 | 2.056, 8.086, 31.77, 70.52 mV | | | | quad_select |
+| the worst of those against k Vrms^2 fitted to the four taps (k / 10 = 8.02 V^-1) | 2.54 % | | | at most 5 | quad_select |
+| four-tap model against the transistors, the worst tap | 1.41 % | | | at most 5 | quad_select |
 | supply current, active | 97.4 uA | | | at most 150 | quad_current |
 | supply current, powered down | 0.5 | 0.3 | 46.4 nA | at most 1 uA | quad_current |
 | selector: Ron of a closed switch at the filters' level | 1.28 | 2.23 | 1.02 kOhm | at most 3 | quad_selector |
@@ -337,12 +341,11 @@ signoff/acardet_quad.toml at commit 778ebe9, 2026-12-25; at 2.4 GHz, corners as 
 
 These rows are the project's own, in signoff/acardet_quad.toml, and a blank means the row runs at tt
 alone, for the reason given there. quad_select compares each tap with the square law fitted to the four
-taps of its own run, k Vrms^2 (doc/design.md, Four-tap mode), and its figure here is that of `signoff sim`
-of quad_select at tt on 2026-12-25, whose readings equal those of the run above to the last digit. The
-taps lie 2.53, 0.82, 0.97 and 2.31% from the fit, the 5 and 30 mVrms taps on opposite sides, as the
+taps of its own run, k Vrms^2 (doc/design.md, Four-tap mode). The
+taps lie 2.54, 0.82, 0.98 and 2.31% from the fit, the 5 and 30 mVrms taps on opposite sides, as the
 detector's I0 compression bends the law. Against the single tap's squarelaw readings at tt (core
 extracted, clean-clone CI run of 2026-12-24 at commit 568102a: 1.9999, 7.963, 31.36 and 68.89 mV), the
-taps of the quad read 1.2 to 2.7% higher. The quad is a schematic with estimated loads and the single tap
+taps of the quad read 1.3 to 2.8% higher. The quad core is a schematic with estimated loads and the single tap
 is extracted, and the difference has not been split into its causes. The quad's filter gain is the drawn
 core's within 0.5% at each corner (quad_gain against the gain of the drawn core alone under
 Characteristics).
@@ -398,6 +401,13 @@ transistors as the row model under Characteristics gives.
 The drawn core (taps, detector, replica, filters and bias mirror), 122.6 x 85.9 um, from
 `make layout-png` on the repaired layout.
 
+![acardet_opamp layout](acardet_opamp_layout.png)
+
+The drawn op-amp, 62.5 x 66.2 um, and below it the drawn network of the difference amplifier,
+145.3 x 90.2 um, both from `make layout-png` on the GDS of `make layout` at commit c6922c2.
+
+![acardet_amp_net layout](acardet_amp_net_layout.png)
+
 ## Real-number model
 
 model/acardet_model.sv describes the macro for records too long for transistors. Its ports are those of
@@ -422,4 +432,4 @@ model/acardet_quad_model.sv describes acardet_quad the same way, with the same e
 (model/acardet_equations.svh). Its ports are acardet_model's with rf_vrms replaced by rf0_vrms to
 rf3_vrms and sel[1:0] added. Its parameters are taken from the quad core's and the amplifier's block
 simulations at the corner, and the row quad_model compares its reading of each tap with the transistors'
-on the schedule of quad_select (1.37% for the worst tap at tt, under Four-tap mode).
+on the schedule of quad_select (1.41% for the worst tap at tt, under Four-tap mode).

@@ -629,24 +629,38 @@ chain --corner tt`, commit 4a8789d) against 187 s with their schematics (the sam
 on one core of the same machine on 2026-12-25 and timed before the other benches were run. The merged
 netlist keeps the schematic's 29 op-amp devices, so the RF benches cost what they did.
 
-Every bench of both configurations was then run at one corner on both sides of the change (`signoff sim`,
-commits 4a8789d and 8bec0c0, 2026-12-25). Each row held. The figures that moved by more than 2%:
+The clean-clone CI of this change (`.ci/run`, commit c6922c2) and that of the commit before the leaves
+were drawn (f5563f4) ran on the same machine on 2026-12-25. Every row held in both. The figures that
+moved by more than 2%:
 
 | row | corner | schematic leaves | drawn leaves | why |
 |---|---|---|---|---|
+| stability | tt, ss_cold, ff_hot | 71.7, 73.0, 69.3 deg | 69.7, 71.7, 66.5 deg | each leaf's wiring, see below |
 | wakeup | ff_hot | 1.765 us | 2.451 us | see below |
-| settle_margin | ff_hot | 10.275 us | 9.589 us | the same time, less the wake-up |
 | wakeup | tt | 2.699 us | 2.635 us | as at ff_hot, smaller |
+| settle_margin | ff_hot | 10.275 us | 9.589 us | the same time from EN to READY, less the wake-up |
 | phase_settled | tt, ss_cold, ff_hot | 0.145, 0.590, 0.021% | 0.126, 0.575, 0.018% | a residue of the same recovery, a hundredth of its 2% limit |
-| output_headroom_low_bias | tt | 212.1 mV | 218.1 mV | the samples' draws |
-| model | tt | 0.115% | 0.023% | within the reference's own accuracy |
+| flatness | ff_hot | 0.876% | 0.843% | a spread of gains, each of which moved by at most 0.03% |
+| output_headroom_low_bias | ss_cold | 189.7 mV | 199.9 mV | the samples' draws |
+| highest unclipped level, a part at 3 sigma (`make clip-levels` on each run) | tt, ss_cold, ff_hot | 50.3, 47.1, 54.8 mVrms | 48.2, 45.8, 53.2 mVrms | the samples' draws: the room's sigma rose from 50.8 to 55.2 mV at tt, inside the +-13% within which 30 samples give a sigma |
+| averages_5mv | ss_cold, ff_hot | 30, 70 | 31, 72 | the noise estimate, 0.5% higher, rounded up to whole readings |
+| model | tt, ss_cold, ff_hot | 0.115, 1.281, 0.054% | 0.023, 1.119, 0.046% | differences of near-equal readings |
 | model_50mv | ss_cold | 1.48% | 1.65% | as model |
 | quad_switch | tt | 0.0023% | 0.0036% | as phase_settled |
-| quad_select, quad_model | tt | 2.72, 1.37% | 2.81, 1.41% | as model |
+| quad_model | tt | 1.37% | 1.41% | as model |
+
+quad_select moved from 2.72 to 2.54% because its reference is now the square law fitted to its own four
+taps (Four-tap mode, Benches and rows), not because of the leaves.
 
 The gains moved by at most 0.01% (chain 7.6645, 8.3288 and 6.4808 V^-1 against 7.6646, 8.3293 and
-6.4808, quad_function 7.6895 against 7.6896), flatness by 1.2% of its figure, square-law error by at most
-0.0003 dB, current and insertion loss not at all.
+6.4808, quad_function 7.6895 against 7.6896), square-law error by at most 0.0003 dB, current and
+insertion loss not at all.
+
+The macro's phase margin loses 2.0, 1.3 and 2.7 deg at tt, ss_cold and ff_hot. The op-amp drawn alone
+takes 1.3, 1.2 and 1.6 deg (signoff/acardet_opamp.toml: 70.5, 71.9 and 67.7 deg), through the wiring
+on X and OUT that lowers its unity-gain frequency by about 8%, and the network drawn alone 0.6, 0 and
+1.2 deg (signoff/acardet_amp_net.toml: 71.1, 73.0 and 68.1 deg). The two add, and the margin stays
+21.5 deg above the row's 45 and 6.5 deg above the 60 that each leaf's own row holds.
 
 After EN the op-amp wakes with OUT on its ceiling and comes down onto its settled level. At ff_hot the
 drawn leaves leave OUT 0.09 V 0.6 us after EN where the schematic had 0.25 V, keep it near the ceiling
@@ -658,7 +672,7 @@ into it came 0.69 us later. With the op-amp alone drawn the wake-up read 2.44 us
 put 406 fF on OUT and 408 fF on VREF where the schematic estimated 0.6 pF each. The wake-up stays under a
 quarter of its 10 us limit and the settle margin above 9.5 us.
 
-The error figures (model, quad_select, phase_settled) are differences of near-equal readings, so a move
+The error figures (model, quad_model, phase_settled) are differences of near-equal readings, so a move
 of a hundredth of a percent of the reading shows as a large part of the figure. The headroom rows are
 the mean less 3 sigma of 30 mismatch samples, and the merged netlist carries some devices as units with
 mult (XMP5 and XMP6 as 2 x 10/2 um, the input pair as 4 x 10/2 um), so the samples draw their mismatch in
