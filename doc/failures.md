@@ -257,3 +257,11 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   `.param ibias=1u` overrode the header's `.param ibias=0.9u`.
 - Fix: benches/model.py repeats the header's parameters after its includes, as signoff does for a plain
   deck.
+
+## Datasheet curves: the drawn op-amp captioned as a schematic
+- Failed: `make datasheet-plots` on the CI run with the op-amp drawn stopped on the model's two symmetry
+  settings, and once past them captioned the op-amp as simulated from the schematic (2026-12-25).
+- Cause: doc/plots.py knew only the tester's older settings, and read only the comment line right above
+  each subcircuit, where the project's merged netlist has a comment line of its own.
+- Fix: the symmetry settings count as the tester's, and any comment since the last subcircuit that says
+  extracted marks the next one, with a test of each.

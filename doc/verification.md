@@ -22,6 +22,15 @@ selector's first design, had printed 73.9 core-minutes and 14.7 minutes earlier 
 configurations again with the quad's figures unchanged, and printed 71.0 core-minutes and 12.2 minutes:
 the same CI varies by about 7% between runs on one machine.
 
+With the op-amp and the network drawn, `.ci/run` in a clean clone with an empty HOME at commit c6922c2
+(8 cores, 2026-12-25) ran signoff/acardet.toml, acardet_core.toml, acardet_quad.toml, acardet_opamp.toml
+and acardet_amp_net.toml, and each gave SIGNOFF PASS with every planted fault caught. It printed 99.6
+core-minutes and 16.6 minutes. The same CI at commit f5563f4, before the leaves were drawn, printed 97.5
+core-minutes and 16.4 minutes on the same machine the same day, so the step adds about 2 core-minutes;
+that commit's own record of 70.2 core-minutes came from a faster machine of the kind. The figures of
+doc/datasheet.md come from the run at c6922c2, and doc/design.md (Drawn leaves in the macro benches)
+compares it with the run at f5563f4.
+
 Earlier clean-clone runs on other machines of the same kind took 139.2 core-minutes and 24.6 minutes
 (commit 1152293) and 146.7 core-minutes and 25.9 minutes with the layout repairs (commit 202a3ee), both
 SIGNOFF PASS. In the review of the repaired core the kit's KLayout deck (front end, back end and off-grid
@@ -364,14 +373,16 @@ difference at each crossing was not traced.
 
 ## Planted faults
 
-Each fault is applied by signoff to a copy of the project. All four were caught in the CI run of the
-datasheet's figures.
+Each fault is applied by signoff to a copy of the project. All five were caught in the CI run of the
+datasheet's figures (commit c6922c2, 2026-12-25), where the op-amp's park fault and the network's well
+fault were built with `make layout` and simulated on the copy's extraction.
 
 | patch | row | what it gave | run |
 |---|---|---|---|
-| tests/faults/opamp_park_rail.patch | idd_powerdown | 11.6 uA powered down at tt, 133 uA at ff_hot (limit 1 uA) | `signoff sim` of bench current on a patched copy, core extracted, 2026-12-24 |
+| tests/faults/opamp_park_rail.patch | idd_powerdown | 12.8 uA powered down at tt, 0.51 uA at ss_cold, 146 uA at ff_hot (limit 1 uA) | faults check of signoff/acardet.toml in the CI run, the schematic and the layout script patched, core and op-amp extracted |
 | tests/faults/chopper_phases_swapped.patch | model | model_err_pct 200.6% at tt, since the transistors' reading changes sign and the model's does not | bench model on a patched copy, 2026-12-24 |
 | tests/faults/seq_chop_not_cleared.patch | logic_bench | chop never known in simulation, failures = 23 and reset_unknown = 985257 | `python3 benches/rtl.py` on a patched copy of commit 4e3ac8c, 2026-12-24 (failures = 21 and reset_unknown = 53609 with the benches of an earlier commit) |
+| tests/faults/amp_net_out_well_on_vss.patch | net_phase_margin | 40.9, 42.5 and 40.1 deg at tt, ss_cold and ff_hot (limit 60), with LVS and DRC passing | faults check of signoff/acardet_amp_net.toml in the CI run |
 | tests/faults/rf_joint_short_bus.patch | lvs | LVS fails, since the detector's second Rf unit is not reached | `signoff run signoff/acardet_core.toml`, 2026-12-24 |
 
 ## Four-tap mode
