@@ -245,7 +245,8 @@ one reading in 10 000.
 
 `make clip` runs the case that the bands miss: the 30 headroom samples of row output_headroom_low_bias
 (ss_cold, 0.9 uA) at 55 mVrms, each against its own floor and ceiling from the headroom deck on the same
-part (bench clip_low_bias, core extracted, 2026-12-25). Two parts have their own ceiling under the band
+part (bench clip_low_bias). The table below is its run with the core extracted and the op-amp and the
+network as schematics (branch commit 2d70616, 2026-12-25). Two parts have their own ceiling under the band
 at 0.658 V. Sample 23 clips in phase 0 at 55 mVrms with phase 1 0.04 V clear of the floor's band: the
 bands pass it, its reading is about 10% under the other parts', and the symmetry test flags it. Sample 2
 has the lowest ceiling, but its zero level in phase 1 is low as well, so the floor's band is reached
@@ -259,6 +260,15 @@ before its ceiling and no level lies between the two: at 55 mVrms it is still li
 
 No part has a state within 5 mV of its own clip level unflagged (row clip_flagged_low_bias, 0 of 30).
 Before the test, sample 23 would have given a level about 5% low with no flag.
+
+With the op-amp and the network drawn (`make clip` at commit c6922c2, 2026-12-25) the samples draw their
+mismatch in another order. Their own ceilings lie from 0.662 to 0.764 V, all above the band, so no part of
+this set can clip with the bands clear: none is within 5 mV of its own clip level at 55 mVrms, the bands
+flag three (samples 5, 6 and 19), and the readings lie from 221.8 to 228.5 mV with S from -3.7 to +5.1% of
+the reading, which the test's 8 mV allowance passes. The lowest ceiling, sample 7 at 0.662 V, reads
+227.8 mV with S at +0.01%. The row is met, but in this set the symmetry test has no clipped part to catch.
+Its catch stands on the run above and on the rtl bench's symmetry case (a model part with a 0.55 V
+ceiling), which runs in CI.
 
 ## Linearity on the line
 

@@ -277,7 +277,10 @@ averages_5mv gave the datasheet's figures (0.12, 1.28 and 0.05%, 41, 30 and 70 r
 core extracted, 2026-12-25), gave row clip_flagged_low_bias 0 of 30 samples, with the figures of the
 datasheet (Clipping). It took 13.0 minutes and 39.2 core-minutes, 1.3 core-minutes a sample. The zero
 levels of each part from the headroom deck and from the reference deck agree within 1.1 mV, so both draw
-the same part.
+the same part. That run had the op-amp and the network as schematics. Run again at commit c6922c2 with
+both drawn (`make clip`, 2026-12-25, 52 core-minutes and 8.0 minutes on 8 cores for both commands), the
+row gave 0 of 30 again, with no part clipped at 55 mVrms (doc/datasheet.md, Clipping), and the 100 mVrms
+readings were those of the earlier runs to 0.1 mV.
 
 The rtl bench (`python3 benches/rtl.py`, 2026-12-25) passed every case, with the new case "symmetry": at
 50 mVrms the copy with its own ceiling at 0.55 V read states of 0.5500, 0.1456, 0.3600 and 0.3600 V, a
