@@ -422,7 +422,9 @@ documents alone.
      - `make clip`, bench clip_low_bias and row clip_flagged_low_bias (signoff/clip/acardet_clip.toml,
        outside CI): the 30 headroom samples at ss_cold with the bias 0.9 uA at 55 mVrms. Sample 23, own
        ceiling 0.657 V, clips with the bands clear, its sum is -21% of its reading and the test flags it;
-       no clipped part is left unflagged (2026-12-25). The rtl bench's case "symmetry", the cases of
+       no clipped part is left unflagged (op-amp and network schematic, 2026-12-25). With both drawn
+       (commit c6922c2) every sample's own ceiling lies above the band and none clips at 55 mVrms, so
+       that run does not reach the test. The rtl bench's case "symmetry" (in CI), the cases of
        tests/cases/rtl/tester_functions.sv, and tests/test_model_bench.py (Symmetry, ClipFlags).
    * - F2
      - Crosstalk was judged with every line at the selected line's 30 mVrms, while a neighbour louder than
