@@ -29,7 +29,9 @@ core-minutes and 16.6 minutes. The same CI at commit f5563f4, before the leaves 
 core-minutes and 16.4 minutes on the same machine the same day, so the step adds about 2 core-minutes;
 that commit's own record of 70.2 core-minutes came from a faster machine of the kind. The figures of
 doc/datasheet.md come from the run at c6922c2, and doc/design.md (Drawn leaves in the macro benches)
-compares it with the run at f5563f4.
+compares it with the run at f5563f4. The same CI at commit a7ed68c, after the documents and the curves'
+captions, gave SIGNOFF PASS for the five configurations with every fault caught and every figure the
+same except model_50mv (1.6465 against 1.6469%), and printed 98.4 core-minutes and 16.2 minutes.
 
 Earlier clean-clone runs on other machines of the same kind took 139.2 core-minutes and 24.6 minutes
 (commit 1152293) and 146.7 core-minutes and 25.9 minutes with the layout repairs (commit 202a3ee), both
