@@ -157,6 +157,11 @@ def reading(v1a, v1b, v0a, v0b):
     return (v1a - v1b) / 2 - (v0a - v0b) / 2
 
 
+def symmetry_sum(v1a, v1b, v0a, v0b):
+    """The RF pair's steps from the zero pair, (V1a - V0a) + (V1b - V0b), which is zero in a linear part."""
+    return (v1a - v0a) + (v1b - v0b)
+
+
 def conversion_gain(value, vrms):
     """Reading over the nominal closed-loop gain and the square of the line voltage, in V^-1."""
     if vrms <= 0:
@@ -370,8 +375,7 @@ def bench_chain(table):
     # phase drift, the last half of each reading window against the last half of the window before it
     drift = max(abs(window_mean(time, out, stop - WINDOW_S / 2, stop) - window_mean(time, out, stop - 1.5 * WINDOW_S, stop - WINDOW_S))
                 for _, stop, _ in windows)
-    # the RF pair's steps from the zero pair, equal and opposite in a linear part
-    steps = (found[on + (0,)] - found[zero + (0,)]) + (found[on + (1,)] - found[zero + (1,)])
+    steps = symmetry_sum(found[on + (0,)], found[on + (1,)], found[zero + (0,)], found[zero + (1,)])
     return {"gain_v2": conversion_gain(value, vrms), "reading_mv": value * 1e3, "t_wake_us": t_wake * 1e6,
             "t_ready_us": (t_ready - t_en) * 1e6, "settle_margin_us": (t_ready - t_en - t_wake) * 1e6,
             "out_change_mv": change * 1e3, "phase_drift_pct": drift / abs(change) * 100,

@@ -7,7 +7,7 @@ import subprocess
 import sys
 
 from measure import (MeasureError, averaging_count, bench_quad_select, edges, noise_groups, read_pair, read_raw,
-                     read_table, reading, reading_sigma, sample, short_phases, state_reading)
+                     read_table, reading, reading_sigma, sample, short_phases, state_reading, symmetry_sum)
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 K_OVER_Q = 1.380649e-23 / 1.602176634e-19
@@ -18,6 +18,8 @@ FLOOR_BAND = 0.050  # over range: a state within this of the floor
 CEILING_BAND = 0.120  # or within this of the ceiling, which spreads over mismatch and the floor does not
 SYMMETRY_FRACTION = 0.02  # or the RF pair's steps unequal by more than this of the reading
 SYMMETRY_ALLOWANCE = 0.008  # and this, 4 sigma of the two steps' sum in one reading at ff_hot
+TESTER_RULES = {"FLOOR_BAND": FLOOR_BAND, "CEILING_BAND": CEILING_BAND, "SYMMETRY_FRACTION": SYMMETRY_FRACTION,
+                "SYMMETRY_ALLOWANCE": SYMMETRY_ALLOWANCE}
 WINDOW_S = 1.0e-6  # the tester's reading window
 RECORD = 100  # readings at each level of the model's noise record
 RECORD_LEVELS_MV = (3, 5, 10, 30)
@@ -257,18 +259,11 @@ def over_range(states, out_min, out_max, floor_band=FLOOR_BAND, ceiling_band=CEI
     return int(any(not out_min + floor_band < value < out_max - ceiling_band for value in states))
 
 
-def symmetry_sum(states):
-    """(V1a - V0a) + (V1b - V0b), which is zero in a linear part."""
-    if len(states) != 4:
-        raise MeasureError(f"{len(states)} states, not the four V1a, V1b, V0a, V0b")
-    v1a, v1b, v0a, v0b = states
-    return (v1a - v0a) + (v1b - v0b)
-
-
 def asymmetric(states, fraction=SYMMETRY_FRACTION, allowance=SYMMETRY_ALLOWANCE):
     """1 when the RF pair's steps from the zero pair differ by more than fraction of the reading and allowance."""
-    steps = symmetry_sum(states)
-    return int(not abs(steps) <= fraction * abs(reading(*states)) + allowance)
+    if len(states) != 4:
+        raise MeasureError(f"{len(states)} states, not the four V1a, V1b, V0a, V0b")
+    return int(not abs(symmetry_sum(*states)) <= fraction * abs(reading(*states)) + allowance)
 
 
 def block_parameters(env, temp_c, core_deck, amp_deck, wake_file, node):
@@ -383,7 +378,7 @@ def clip_main(env, level):
             states = [found[on + (0,)], found[on + (1,)], found[zero + (0,)], found[zero + (1,)]]
             flags = clip_flags(states, own["out_floor"], own["out_ceiling"], band_levels)
             value = reading(*states)
-            steps = symmetry_sum(states)
+            steps = symmetry_sum(*states)
         except KeyError as missing:
             print(f"Error: model: no whole phase at {missing.args[0]} (mVrms, GHz, chop)")
             return 1
@@ -440,8 +435,7 @@ def main(argv):
             parameters["VRMS"] = level
 
             # one reading's noise at OUT, and the white density at OUT that gives the model the same
-            settings = {"FLOOR_BAND": FLOOR_BAND, "CEILING_BAND": CEILING_BAND, "SYMMETRY_FRACTION": SYMMETRY_FRACTION,
-                        "SYMMETRY_ALLOWANCE": SYMMETRY_ALLOWANCE}
+            settings = dict(TESTER_RULES)
             if recording:
                 finish_deck(runs.pop())
                 sigma = noise_sigma(os.path.join(env["SIGNOFF_DIR"], "noise_out.raw"))
@@ -459,7 +453,7 @@ def main(argv):
             reference = state_reading(found, *on, zero) * 1e3
             states = {"v1a": found[on + (0,)], "v1b": found[on + (1,)], "v0a": found[zero + (0,)], "v0b": found[zero + (1,)]}
             flagged = over_range(states.values(), parameters["OUT_MIN"], parameters["OUT_MAX"])
-            steps = symmetry_sum(list(states.values()))
+            steps = symmetry_sum(*states.values())
             unequal = asymmetric(list(states.values()))
             unclipped = unclipped_level(parameters)
             error_pct = model_error(model["reading_mv"], reference)

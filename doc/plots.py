@@ -19,7 +19,7 @@ SWEEP_C = [0.0, 10.0, 20.0, 30.0, 40.0, 50.0, 60.0, 70.0, 80.0, 85.0]
 TESTER = "benches/model_tester.sv"
 
 # the tester's own settings, which the model bench does not print
-TESTER_SETTINGS = {"VREF", "CLOCK_NS", "FLOOR_BAND", "CEILING_BAND", "SYMMETRY_FRACTION", "SYMMETRY_ALLOWANCE", "OUT_NOISE"}
+TESTER_SETTINGS = {"VREF", "CLOCK_NS", "OUT_NOISE", *model_bench.TESTER_RULES}
 
 # the model bench prints its parameters to 6 digits, so its own gain is met only this closely
 MODEL_TOLERANCE = 1e-3

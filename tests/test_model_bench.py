@@ -192,8 +192,8 @@ def steps(swing, error, middle=0.36):
 
 class Symmetry(unittest.TestCase):
     def test_known_sum_in_either_sign(self):
-        self.assertAlmostEqual(model.symmetry_sum([0.50, 0.30, 0.40, 0.38]), 0.02, delta=1e-12)
-        self.assertAlmostEqual(model.symmetry_sum([0.42, 0.34, 0.40, 0.38]), -0.02, delta=1e-12)
+        self.assertAlmostEqual(model.symmetry_sum(0.50, 0.30, 0.40, 0.38), 0.02, delta=1e-12)
+        self.assertAlmostEqual(model.symmetry_sum(0.42, 0.34, 0.40, 0.38), -0.02, delta=1e-12)
 
     def test_each_side_of_the_limit_in_both_signs(self):
         # 2% of a 200 mV reading and 8 mV: 12 mV
