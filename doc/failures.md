@@ -265,3 +265,11 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
   each subcircuit, where the project's merged netlist has a comment line of its own.
 - Fix: the symmetry settings count as the tester's, and any comment since the last subcircuit that says
   extracted marks the next one, with a test of each.
+
+## Line linearity bench: the tap's DC not settled
+- Failed: the first cut of benches/linearity.sp analysed periods 80 to 100 of the RF. A run of 300 periods
+  at tt moved H2 by up to 2 dB at 300 and 500 mVrms (scratch copy, 2026-12-25).
+- Cause: the tap capacitor charges DET's DC level through the diodes' resistance, about 17 RF periods a
+  time constant at small levels, so 80 periods were not enough.
+- Fix: the bench settles 280 periods and analyses the last 20.
+
