@@ -269,7 +269,7 @@ Each entry: what failed, the cause, the fix. Runs named are scratch decks (one b
 ## Line linearity bench: the tap's DC not settled
 - Failed: the first cut of benches/linearity.sp analysed periods 80 to 100 of the RF. A run of 300 periods
   at tt moved H2 by up to 2 dB at 300 and 500 mVrms (scratch copy, 2026-12-25).
-- Cause: the tap capacitor charges DET's DC level through the diodes' resistance, about 17 RF periods a
-  time constant at small levels, so 80 periods were not enough.
+- Cause: the tap capacitor charges DET's DC level through the diodes' resistance, about 7 ns or 17 RF
+  periods a time constant by hand (200 fF with about 36 kOhm), so 80 periods were not enough.
 - Fix: the bench settles 280 periods and analyses the last 20.
 
