@@ -32,6 +32,11 @@ doc/datasheet.md come from the run at c6922c2, and doc/design.md (Drawn leaves i
 compares it with the run at f5563f4. The same CI at commit a7ed68c, after the documents and the curves'
 captions, gave SIGNOFF PASS for the five configurations with every fault caught and every figure the
 same except model_50mv (1.6465 against 1.6469%), and printed 98.4 core-minutes and 16.2 minutes.
+At commit 92db442, which gives the symmetry sum one home in benches/measure.py, `.ci/run` ran in a clean
+clone beside a copy of the shared lock (empty HOME, CI=true, 2026-12-25): the five configurations gave
+SIGNOFF PASS with their lock checks passed and every fault caught, every figure the same except
+model_50mv (1.6459%), and it printed 89.0 core-minutes and 15.0 minutes. model_50mv moves in its fourth
+digit from run to run, and the cause was not traced.
 
 Earlier clean-clone runs on other machines of the same kind took 139.2 core-minutes and 24.6 minutes
 (commit 1152293) and 146.7 core-minutes and 25.9 minutes with the layout repairs (commit 202a3ee), both
