@@ -102,6 +102,7 @@ linearity: layout
 clip: layout
 	$(SIGNOFF) sim signoff/clip/acardet_clip.toml clip --corner tt,ss_cold,ff_hot --out $(BUILD)/clip
 	$(SIGNOFF) sim signoff/clip/acardet_clip.toml clip_low_bias --out $(BUILD)/clip_low_bias
+	$(SIGNOFF) sim signoff/clip/acardet_clip.toml symmetry_30mv --out $(BUILD)/symmetry_30mv
 
 # The curves carry the run's date, taken from its table.md, so that one run always draws the same
 # pictures. A copied spec folder loses that date and needs RUN_DATE.

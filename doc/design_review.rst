@@ -424,7 +424,8 @@ documents alone.
        ceiling 0.657 V, clips with the bands clear, its sum is -21% of its reading and the test flags it;
        no clipped part is left unflagged (op-amp and network schematic, 2026-12-25). With both drawn
        (commit c6922c2) every sample's own ceiling lies above the band and none clips at 55 mVrms, so
-       that run does not reach the test. The rtl bench's case "symmetry" (in CI), the cases of
+       that run does not reach the test. At 30 mVrms no part of the 30 is flagged, at either bias
+       (bench symmetry_30mv). The rtl bench's case "symmetry" (in CI), the cases of
        tests/cases/rtl/tester_functions.sv, and tests/test_model_bench.py (Symmetry, ClipFlags).
    * - F2
      - Crosstalk was judged with every line at the selected line's 30 mVrms, while a neighbour louder than

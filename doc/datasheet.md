@@ -270,6 +270,12 @@ the reading, which the test's 8 mV allowance passes. The lowest ceiling, sample 
 Its catch stands on the run above and on the rtl bench's symmetry case (a model part with a 0.55 V
 ceiling), which runs in CI.
 
+Normal parts are not flagged. At 30 mVrms, the top of the square-law range, the same 30 samples at ss_cold
+give S from -0.22 to +0.13% of the reading with the bias 10% low and from -0.24 to +0.16% at the nominal
+bias, where the test's limit is about 13% of a 74 mV reading, and no part is flagged (`make clip`, bench
+symmetry_30mv, rows symmetry_clear_30mv and symmetry_clear_30mv_low_bias, core, op-amp and network
+extracted, commit 3cb4f6b, 2026-12-25).
+
 ## Linearity on the line
 
 The tap stays transparent to the line up to 0.5 Vrms at every corner, active and powered down: its

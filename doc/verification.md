@@ -287,7 +287,12 @@ levels of each part from the headroom deck and from the reference deck agree wit
 the same part. That run had the op-amp and the network as schematics. Run again at commit c6922c2 with
 both drawn (`make clip`, 2026-12-25, 52 core-minutes and 8.0 minutes on 8 cores for both commands), the
 row gave 0 of 30 again, with no part clipped at 55 mVrms (doc/datasheet.md, Clipping), and the 100 mVrms
-readings were those of the earlier runs to 0.1 mV.
+readings were those of the earlier runs to 0.1 mV. The third command of `make clip` (bench
+symmetry_30mv, `signoff sim signoff/clip/acardet_clip.toml symmetry_30mv`, commit 3cb4f6b, 2026-12-25)
+runs the same 30 samples at ss_cold at 30 mVrms, at the nominal bias and 10% low. No part was flagged
+by the symmetry test or the bands (rows symmetry_clear_30mv and symmetry_clear_30mv_low_bias, 0 of 30
+each), with S from -0.24 to +0.16% of the reading (sigma 0.09%). It took 63.9 core-minutes and 8.6
+minutes on 8 cores.
 
 The rtl bench (`python3 benches/rtl.py`, 2026-12-25) passed every case, with the new case "symmetry": at
 50 mVrms the copy with its own ceiling at 0.55 V read states of 0.5500, 0.1456, 0.3600 and 0.3600 V, a
