@@ -118,9 +118,10 @@ whole on every configuration in signoff/, and prints signoff/pending. Magic must
 `make layout`.
 
 Outside CI, `make crossings` runs each block's shortest bench and the chain at the six crossings of
-signoff/crossings/corners.toml (about 21 core-minutes), and `make clip` runs the model against the
-transistors at 100 mVrms at the three corners (about 5 core-minutes) and prints the transistors' four
-states with their over-range flag. `make clip-levels` gives the highest unclipped level of a mean part
+signoff/crossings/corners.toml and the quad's short benches there (about 25 core-minutes), and `make clip`
+runs the model against the transistors at 100 mVrms at the three corners and prints the transistors'
+four states with their over-range and symmetry flags, then the 30 low-bias mismatch samples at 55 mVrms
+and 30 samples at each bias at 30 mVrms against the two rules (about 120 core-minutes in all). `make clip-levels` gives the highest unclipped level of a mean part
 and of a part at 3 sigma from the headroom samples of a signoff run. `make flow` takes the sequencer
 through the OpenROAD flow, `make rtl-bench` runs the sequencer's two Icarus benches, and
 `make datasheet-plots` draws the datasheet's curves from the spec folder of a signoff run. `make linearity`
