@@ -1,13 +1,13 @@
 ACARDET design-review table
 ===========================
 
-The findings of the reviews of ACARDET: the review of the plan (R1 to R12), the second review of the
-plan (S1 to S3), the review of the first cut (V1 to V3), the review of the signed-off design (readings
-on real parts, W1 to W5, and layout findings, L1 to L5), the review of the repaired core (M1 to M3), the
-review of the drawn-macro plan (D1 to D5), the review of the four-tap plan (Q1 to Q7) and the review of the
-four-tap mode and the readings (F1 to F3). Each row gives
-the failing case, its severity, the fix or the reason for none, and the bench, row, test or recorded run
-that covers it. Rows are named as in the configurations under signoff/, and figures as in
+The findings of the reviews of ACARDET: the review of the plan (R1 to R12), the second review of the plan
+(S1 to S3), the review of the first cut (V1 to V3), the review of the signed-off design (readings on real
+parts, W1 to W5, and layout findings, L1 to L5), the review of the repaired core (M1 to M3), the review
+of the drawn-macro plan (D1 to D5), the review of the four-tap plan (Q1 to Q7), the review of the
+four-tap mode and the readings (F1 to F3) and a finding on the datasheet's placement rule (P1). Each row
+gives the failing case, its severity, the fix or the reason for none, and the bench, row, test or
+recorded run that covers it. Rows are named as in the configurations under signoff/, and figures as in
 doc/datasheet.md, doc/design.md and doc/verification.md, where each names its run.
 
 Severity: high, a binding row would fail or a figure would be wrong without a check failing; medium, a
@@ -452,3 +452,9 @@ documents alone.
      - row quad_select at tt, 2.53% (2026-12-25); the planted decoder fault
        tests/faults/selector_taps_swapped.patch, run by hand on a scratch copy at tt: 3426%; the cases of
        tests/test_quad_measure.py (QuadSelect).
+   * - P1
+     - The 0.5 Vrms placement rule rested on linearity alone; powered down, DET's swing there overstresses
+       the detector's PMOS cascode.
+     - high
+     - The rule narrowed in words; no row sets a device voltage.
+     - doc/datasheet.md, Linearity on the line.

@@ -281,8 +281,16 @@ extracted, commit 3cb4f6b, 2026-12-25).
 The tap stays transparent to the line up to 0.5 Vrms at every corner, active and powered down: its
 harmonics on the line are at most -60 dBc and its compression at most 0.05 dB. At 1 Vrms the diodes'
 junctions clamp DET, which swings about +-1.3 V, and the tap puts a third harmonic of about -41 dBc and
-0.14 dB of compression on the line whether the macro is active or powered down. The tap must therefore
-be placed on nodes that stay at or below 0.5 Vrms (+7 dBm on 50 Ohm).
+0.14 dB of compression on the line whether the macro is active or powered down.
+
+0.5 Vrms is a level of the line's linearity alone, not a level that the macro bears. Powered down, with
+0.5 Vrms on the line at tt and ff_hot and with 0.3 Vrms at ff_hot, DET's swing below VSS puts more than
+the 1.98 V highest supply across the gate and the channel of the detector branch's PMOS cascode and
+forward-biases the diode's drain junction, so these cases fail. No line level above the square-law range
+(30 mVrms) has been shown to keep the core's devices within the supply. These cases come from a review's
+transient of the macro on the line at 2.4 GHz (core, op-amp and network extracted, the chopper as a
+schematic, 0.6 us of RF); the linearity bench below reads the line's Fourier components alone and does not
+see the voltages across the core's devices.
 
 | line level | H2 and H3, worst, active | H2 and H3, worst, powered down | compression, worst of both states |
 |---|---|---|---|
